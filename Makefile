@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# Makefile
+# Builds, tests and sign-off of ataxic-dither
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test signoff check macro clean
+
+all: build
+
+include rtl/logic.mk
+
+# ---------------------------------------------------------------- build
+
+build: logic
+
+# ---------------------------------------------------------------- tests
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole. Only a last line of SIGNOFF PASS
+# is signed off; SIGNOFF OPEN means that every failure is in signoff/pending.
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending: what is not met yet"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+# ---------------------------------------------------------------- single runs
+
+macro: build
+	$(SIGNOFF) sim signoff/ataxic_dither.toml macro --corner typical
+
+clean:
+	rm -rf build

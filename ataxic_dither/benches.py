@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# benches.py
+# Figures of each transistor testbench from its record
+# ----------------------------------------------------------------------------
+"""Where each testbench samples its record, and which figures it prints.
+
+Every deck saves the clock it runs on, so the sampling instants follow the
+simulated edges. The schedules (first judged edge, levels, cycles per
+conversion) are the decks' own and are given here once.
+"""
+
+import numpy as np
+
+from ataxic_dither import measure
+from ataxic_dither import trim as procedure
+from ataxic_dither.measure import MeasureError, column
+
+# ---------------------------------------------------------------- schedules
+
+ITERATIONS = 200
+MACRO_FIRST_EDGE = 34          # rising edge 35, the first after the 2 + 32 edges of reset
+LOGIC_SETTLE = 40e-9           # logic outputs read this long after their edge
+
+MAP_GAIN_LEVELS = (-0.09, -0.03, 0.03, 0.09)
+MAP_GAIN_FIRST_EDGE = 30       # edge of the first conversion's input sample
+
+SUPPLY_LEVELS = (-0.22, -0.17, -0.09, -0.03, 0.03, 0.09, 0.17, 0.22)
+SUPPLY_FIRST_EDGE = 30
+
+RECOVERY_WINDOW = 30
+
+CONVERSION = 12
+TRIM_FIRST_SAMPLE_EDGE = 35    # conversions sample the pins in the cycles of edges 35 + 12 k
+TRIM_LEVELS = tuple(round(-0.2325 + 0.031 * k, 4) for k in range(16))
+TRIM_STEP = -0.00485           # gain per trim code, from the cap array's unit sizes
+TRIM_CODE_FILE = "benches/trim_code.sp"
+ONE_STEP_LEVEL = 0.09          # middle-branch levels for the one-step reference
+
+SETTLING_FIRST_EDGE = 30
+SETTLING_STRETCH = 1e-6        # stretched phi1, long enough to settle fully
+SETTLING_INPUT = 0.0045        # with the reference, a 0.5 V output step
+SETTLING_TIME = 40e-9
+
+
+def all_edges(record):
+    clock = column(record, "clk")
+    return measure.rising_edges(column(record, "time"), clock, 0.5 * np.max(clock))
+
+
+def clock_edges(record, first, count):
+    edges = all_edges(record)
+    if edges.size < first + count:
+        raise MeasureError(f"the record has {edges.size} clock edges, {first + count} are needed")
+    return edges[first:first + count]
+
+
+def held_at(record, name, edges):
+    return measure.sample(column(record, "time"), column(record, name), edges - measure.HELD_LEAD)
+
+
+def logic_level(record):
+    return 0.5 * np.max(column(record, "clk"))
+
+
+# ---------------------------------------------------------------- whole macro
+
+def macro(record):
+    edges = clock_edges(record, MACRO_FIRST_EDGE, ITERATIONS)
+    time = column(record, "time")
+    level = logic_level(record)
+    held = held_at(record, "held", edges)
+    decided = measure.decisions(held_at(record, "dec_up", edges),
+                                held_at(record, "dec_dn", edges), level)
+    after = edges + LOGIC_SETTLE
+    strobes = measure.sample(time, column(record, "word_valid"), after) > level
+    bits = [measure.sample(time, column(record, f"word{bit}"), after) for bit in range(7, -1, -1)]
+    words = measure.bits_to_words(bits, level)
+    return measure.macro_figures(held, decided, strobes, words)
+
+
+# ---------------------------------------------------------------- one-step gain
+
+def conversion_pairs(record, first, levels):
+    """Held input and first held residue of each two-iteration conversion."""
+    edges = clock_edges(record, first, 2 * len(levels) + 1)
+    sampled = held_at(record, "held", edges[1::2])
+    residue = held_at(record, "held", edges[2::2])
+    return sampled, residue
+
+
+def map_gain(record):
+    sampled, residue = conversion_pairs(record, MAP_GAIN_FIRST_EDGE, MAP_GAIN_LEVELS)
+    if np.max(np.abs(sampled)) >= 0.125:
+        raise MeasureError("a map-gain level left the middle branch")
+    return {"gain": measure.slope(sampled, residue)}
+
+
+# ---------------------------------------------------------------- trim
+
+def committed_trim_code(path=TRIM_CODE_FILE):
+    with open(path) as handle:
+        for line in handle:
+            fields = line.replace("=", " ").split()
+            if fields[:2] == [".param", "trim_code"] and len(fields) == 3:
+                return int(fields[2])
+    raise MeasureError(f"{path} sets no trim_code")
+
+
+def trim(record, current_code=None):
+    """Trim estimate from the driven conversions, against the one-step gain."""
+    time = column(record, "time")
+    level = logic_level(record)
+    edges = all_edges(record)
+    after = edges + LOGIC_SETTLE
+    firsts = np.nonzero(measure.sample(time, column(record, "dec_first"), after) > level)[0]
+    firsts = firsts[firsts + CONVERSION <= edges.size]
+    if firsts.size != len(TRIM_LEVELS):
+        raise MeasureError(f"{firsts.size} complete conversions, {len(TRIM_LEVELS)} expected")
+
+    up = measure.sample(time, column(record, "dec1"), after) > level
+    down = measure.sample(time, column(record, "dec0"), after) > level
+    decided = up.astype(int) - down.astype(int)
+    conversions, sampled, residue = [], [], []
+    for index, known in zip(firsts, TRIM_LEVELS):
+        pins = float(measure.sample(time, column(record, "level"), edges[index - 1] + 49e-9)[0])
+        if abs(pins - known) > 1e-3:
+            raise MeasureError(f"conversion at edge {index} sampled {pins:.4f} V, not {known} V")
+        conversions.append(procedure.Conversion(pins, tuple(decided[index:index + CONVERSION])))
+        sampled.append(held_at(record, "held", edges[[index]])[0])
+        residue.append(held_at(record, "held", edges[[index + 1]])[0])
+
+    sampled, residue = np.array(sampled), np.array(residue)
+    middle = np.abs(sampled) < ONE_STEP_LEVEL
+    one_step = measure.slope(sampled[middle], residue[middle])
+    fit = procedure.fit_gain(conversions)
+    code = current_code if current_code is not None else committed_trim_code()
+    return {
+        "gain_error_pct": 100 * abs(fit.gain - one_step) / one_step,
+        "code": procedure.choose_code(fit.gain, code, TRIM_STEP),
+        "estimated_gain": fit.gain,
+        "one_step_gain": one_step,
+    }
+
+
+# ---------------------------------------------------------------- settling
+
+def settling(record):
+    """Residue 40 ns after phi1 rises, against the end of a stretched phi1."""
+    time = column(record, "time")
+    residue = column(record, "residue")
+    phase = column(record, "phi1")
+    starts = measure.rising_edges(time, phase, 0.5 * np.max(phase))
+    first = SETTLING_FIRST_EDGE
+    if starts.size < first + 4:
+        raise MeasureError("the record does not reach the stretched phases")
+    early = measure.sample(time, residue, starts[[first, first + 2]] + SETTLING_TIME)
+    final = measure.sample(time, residue, starts[[first + 1, first + 3]] + SETTLING_STRETCH - 2e-9)
+    if np.min(np.abs(final)) < 0.4:
+        raise MeasureError("the stretched phases did not reach the 0.5 V step")
+    step = float(np.mean(np.abs(final)))
+    return {"error_pct": measure.settling_error_pct(early, final, step),
+            "step_v": step}
+
+
+# ---------------------------------------------------------------- supply rejection
+
+def supply_rejection(quiet, kicked):
+    """Change of the first held residues between a quiet and a kicked run."""
+    _, residue_quiet = conversion_pairs(quiet, SUPPLY_FIRST_EDGE, SUPPLY_LEVELS)
+    _, residue_kicked = conversion_pairs(kicked, SUPPLY_FIRST_EDGE, SUPPLY_LEVELS)
+    return {"residue_rms_mv": 1e3 * measure.rms(residue_kicked - residue_quiet)}
+
+
+# ---------------------------------------------------------------- recovery
+
+def recovery(record):
+    """Residue before and after the loop is sent back to autonomous mode."""
+    time = column(record, "time")
+    mode = column(record, "mode")
+    level = 0.5 * np.max(mode)
+    falls = np.nonzero((mode[:-1] > level) & (mode[1:] <= level))[0]
+    if falls.size != 1:
+        raise MeasureError("the recovery record must leave driven mode exactly once")
+    switch = time[falls[0]]
+    edges = all_edges(record)
+    before = edges[(edges < switch) & (edges > switch - 1.2e-6)]
+    after = edges[edges > switch]
+    if before.size < 10 or after.size < 2 * RECOVERY_WINDOW:
+        raise MeasureError("the recovery record is too short around the mode change")
+    driven = np.abs(held_at(record, "held", before))
+    settled = np.abs(held_at(record, "held", after[RECOVERY_WINDOW:2 * RECOVERY_WINDOW]))
+    return {"driven_peak_v": float(np.max(driven)), "peak_after30_v": float(np.max(settled))}
+
+
+FIGURES = {
+    "macro": macro,
+    "settling": settling,
+    "recovery": recovery,
+    "trim": trim,
+    "map_gain": map_gain,
+    "supply_rejection": lambda kicked, quiet: supply_rejection(quiet, kicked),
+}

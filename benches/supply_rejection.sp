@@ -1,0 +1,52 @@
+supply rejection, held residue with a 37 MHz square on avdd
+* ----------------------------------------------------------------------------
+* supply_rejection.sp
+* Held residue under a 100 mVpp square on avdd
+* ----------------------------------------------------------------------------
+
+* Eight two-iteration conversions in driven mode, at levels 30 mV or more
+* from the thresholds. The square (1 ns edges) is centred on the corner's
+* avdd and moves a further eighth of its period against the clock at each
+* level, so the eight first residues meet it at eight phases. The run is
+* repeated without the square and the first held residues are compared.
+
+.include include/macro_core.sp
+.include include/supply_rejection_stimuli.sp
+
+.param square_amplitude = 0.1
+
+* ---------------------------------------------------------------- supplies
+vavdd avdd_dc 0 {vdd}
+vdvdd dvdd_source 0 {vdd_digital}
+ravdd avdd_source avdd 0.5
+rdvdd dvdd_source dvdd 0.5
+
+* ---------------------------------------------------------------- clock and sel
+vclk clk_source 0 pulse(0 {vdd_digital} 50n 0.2n 0.2n 49.8n 100n)
+rclk clk_source clk 50
+cclk clk 0 20f
+xsel sel_source sel dvdd 0 output_buffer
+
+* ---------------------------------------------------------------- inputs
+rinp inp_source inp 200
+rinn inn_source inn 200
+
+* ---------------------------------------------------------------- analysis
+.control
+save clk v(xdut.shp) v(xdut.shn)
+tran 0.5n $&stop_time 0 0.5n
+let held = v(xdut.shp) - v(xdut.shn)
+linearize held clk
+set wr_singlescale
+set wr_vecnames
+wrdata supply_kicked.dat held clk
+
+alterparam square_amplitude = 0
+reset
+tran 0.5n $&stop_time 0 0.5n
+let held = v(xdut.shp) - v(xdut.shn)
+linearize held clk
+wrdata supply_quiet.dat held clk
+.endc
+
+.end

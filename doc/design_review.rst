@@ -1,0 +1,153 @@
+=============================
+ataxic-dither design review
+=============================
+
+1. Scope
+========
+
+The architecture was reviewed before any circuit was drawn, by reviewers who
+had only the specification and the plan and worked concrete failing cases
+through it. A second reading of the plan against the specification added
+three cases on the logic, the supply-rejection bench and reset. Each case
+below held for the plan as it then stood, and the architecture now carries
+its fix.
+
+2. Findings
+===========
+
+The following table lists every finding with its failing case, its
+severity, the fix and the test or run that covers it. A run named in the
+last column is a bench of ``signoff/ataxic_dither.toml`` unless stated
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 38 7 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - The OTA was budgeted at 90 MHz at slow and -40 C only. With beta
+       0.4 and 60 deg of margin the residue error 36 ns into the phase is
+       0.1 to 0.3 %, and at 125 C, where a bias mirrored from a fixed
+       10 uA loses 1.5 to 1.7 times its gm, about 0.4 %.
+     - high
+     - Beta times unity-gain frequency of at least 36 MHz with 70 deg of
+       margin at ss and 1.08 V, both -40 and 125 C, switch Ron in the loop.
+       The slow_hot corner was added.
+     - ``settling`` at slow_cold and slow_hot; ``stability`` at every
+       corner
+   * - DR-02
+     - One compensation for both OTAs leaves the S/H, with beta near 0.8,
+       at about 46 deg.
+     - high
+     - Compensation per instance (``ota_residue`` and ``ota_sample_hold``).
+     - ``stability`` (sample_hold_pm_deg)
+   * - DR-03
+     - A residue pushed past a repelling fixed point near +-0.49 V grows
+       until the OTA clips and stays there, every decision the same, until
+       a reset.
+     - high
+     - The logic reseeds for one iteration on two successive equal outer
+       decisions in autonomous mode and on every entry into autonomous
+       mode. The driven range is +-0.25 V.
+     - ``recovery`` (a driven conversion at 0.45 V, then autonomous mode,
+       back inside +-0.30 V within 30 iterations); ``logic_bench`` cases
+       for both triggers and both signs
+   * - DR-04
+     - At ss, -40 C and 1.08 V a minimum-length gate passing 0.6 V is near
+       15 kOhm.
+     - high
+     - Gates at L = 0.3 um in fingers of 10 um or less, sized for
+       1 kOhm or less from 0.35 to 0.85 V. NMOS alone at vcmi and vrefn,
+       PMOS alone at vrefp. Switch capacitance counted in the OTA loads.
+     - ``switch_ron`` at slow_cold; ``settling`` and ``map_gain``
+   * - DR-05
+     - Early phases opened the input-side switches of Cs, which stores
+       about 10 fF/V of signal-dependent charge and moves G by about
+       0.012 between corners.
+     - high
+     - Switches named by function. The summing-node switches open on
+       phi1e and phi2e, before the input, reference and flip switches.
+     - ``map_gain`` at every corner; ``model_agreement``
+   * - DR-06
+     - Half a 0.007 trim step, the estimate error, 0.2 % loop-gain spread
+       and 0.2 % S/H gain error put the fast corner at G = 1.968.
+     - medium
+     - A0 of 72 dB or more at every corner, S/H gain error spread of 0.05 %
+       or less, trim step of 0.005 or less, the estimate error counted.
+     - ``map_gain`` at every corner
+   * - DR-07
+     - A 0.5 mV error in a first residue grows by G every iteration and
+       flips a decision within about ten iterations. A model level a few
+       mV from a threshold fails on the threshold alone.
+     - medium
+     - ``supply_rejection`` compares only the first held residue of each
+       conversion, at levels 30 mV or more from a threshold. The model
+       levels stay 20 mV from a threshold, thresholds compared apart.
+     - ``tests/test_measure.py``, ``tests/test_benches.py``; the rows
+   * - DR-08
+     - With a +10 mV offset a 0.5 V driven input sits on the repelling
+       point and diverges by the fifth iteration.
+     - medium
+     - Driven range +-0.25 V, OTA swing +-0.15 V per side.
+     - ``trim``, ``supply_rejection``, ``recovery``
+   * - DR-09
+     - The 100 mVpp square takes avdd to 1.03 V at slow_cold, where a
+       device budgeted 50 mV above Vdsat at 1.08 V leaves saturation.
+     - medium
+     - Headroom budgeted at 1.03 V, the square centred on the corner's
+       avdd, bias gates decoupled to their own rail, switch drivers and
+       wells on dvdd.
+     - ``supply_rejection`` at slow_cold
+   * - DR-10
+     - Long benches at 8 minutes each put CI near 55 minutes.
+     - medium
+     - Supply-rejection conversions stop after 2 iterations, model levels
+       are one-step block runs, a whole-macro run at reltol = 1e-4 must
+       take 6 minutes or less on one core.
+     - Run times printed by CI and kept in the README
+   * - DR-11
+     - 24 good words in 200 iterations need the first strobe by iteration
+       16; counted from the start of a run with a long reset, only 23 come.
+     - low
+     - The 200 iterations are counted from the synchronised release, and
+       the first word_valid comes 16 cycles after it at the latest.
+     - ``macro`` (good_words); ``logic_bench``
+   * - DR-12
+     - For G below 2 the invariant density is low near zero and at the
+       attractor's edges, so bins near code 128 are 32 to 35 % low.
+     - low
+     - None in the circuit. The stretch row stays printed as unmet until
+       the reshaping FIR exists.
+     - ``word_histogram`` stretch row
+   * - DR-13
+     - The equal-decision reseed acted in driven mode too. At 199.85 mV a
+       conversion ends on +1 and the next begins on +1, so every later
+       conversion is reseeded into twelve +1 decisions and the trim
+       estimate fails on parts whose gain differs from the bench's.
+     - high
+     - The equal-decision reseed acts in autonomous mode only, and the
+       decision history is cleared on every mode change.
+     - ``logic_bench`` (back-to-back driven conversions at 199.85 mV)
+   * - DR-14
+     - Restarted short conversions meet the 37 MHz square at one phase, so
+       all eight levels can be sampled where the supply kick has decayed,
+       and pooling the held input with the residue lowers the figure
+       further.
+     - medium
+     - The square is delayed by a further eighth of its period at each
+       level, and the rms is taken over the first held residues alone.
+     - ``supply_rejection``; ``tests/test_benches.py``
+   * - DR-15
+     - A controller may hold rst_n low with clk stopped and start clk at
+       release. The synchroniser ends reset after two edges, so the seed
+       is taken while the common-mode feedback has had two cycles.
+     - medium
+     - The logic holds its internal reset and sel for 32 clock cycles
+       after the synchronised release. The macro bench keeps clk stopped
+       until release.
+     - ``macro``; ``logic_bench`` (32-cycle hold)

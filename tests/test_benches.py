@@ -1,0 +1,300 @@
+# ----------------------------------------------------------------------------
+# test_benches.py
+# Known-answer tests of each testbench's figures
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from ataxic_dither import benches, measure, stimuli
+from ataxic_dither.measure import MeasureError
+
+STEP = 0.5e-9
+VDD = 1.2
+
+
+def clock_record(cycles, first_rise=50e-9):
+    time = np.arange(0, first_rise + cycles * 100e-9 + 60e-9, STEP)
+    phase = (time - first_rise) % 100e-9
+    clock = np.where((time >= first_rise) & (phase < 50e-9), VDD, 0.0)
+    return {"time": time, "clk": clock}
+
+
+def rise_times(cycles, first_rise=50e-9):
+    return first_rise + np.arange(cycles) * 100e-9
+
+
+def held_wave(time, edges, values):
+    """Steps to each value 20 ns before its edge, held until the next."""
+    wave = np.zeros_like(time)
+    for edge, value in zip(edges, values):
+        wave[time >= edge - 20e-9] = value
+    return wave
+
+
+# ---------------------------------------------------------------- one-step gain
+
+def map_gain_record(gain, offset=0.0):
+    levels = benches.MAP_GAIN_LEVELS
+    cycles = benches.MAP_GAIN_FIRST_EDGE + 2 * len(levels) + 2
+    record = clock_record(cycles)
+    edges = rise_times(cycles)
+    values = {}
+    for k, level in enumerate(levels):
+        sample_edge = benches.MAP_GAIN_FIRST_EDGE + 2 * k
+        values[sample_edge + 1] = level
+        values[sample_edge + 2] = gain * level + offset
+    record["held"] = held_wave(record["time"], edges[sorted(values)],
+                               [values[n] for n in sorted(values)])
+    return record
+
+
+def test_map_gain_reads_the_slope():
+    assert benches.map_gain(map_gain_record(1.9825))["gain"] == pytest.approx(1.9825, abs=1e-6)
+    assert benches.map_gain(map_gain_record(1.96, 0.004))["gain"] == pytest.approx(1.96, abs=1e-6)
+
+
+def test_map_gain_is_not_read_one_cycle_off():
+    record = map_gain_record(1.9825)
+    record["held"] = np.roll(record["held"], int(100e-9 / STEP))
+    try:
+        gain = benches.map_gain(record)["gain"]
+    except MeasureError:
+        return
+    assert gain != pytest.approx(1.9825, abs=0.05)
+
+
+def test_map_gain_needs_the_whole_record():
+    record = map_gain_record(1.9825)
+    cut = record["time"] < 3.5e-6
+    with pytest.raises(MeasureError):
+        benches.map_gain({name: values[cut] for name, values in record.items()})
+
+
+# ---------------------------------------------------------------- supply rejection
+
+def supply_record(kicks):
+    levels = benches.SUPPLY_LEVELS
+    cycles = benches.SUPPLY_FIRST_EDGE + 2 * len(levels) + 2
+    record = clock_record(cycles)
+    edges = rise_times(cycles)
+    values = {}
+    for k, level in enumerate(levels):
+        sample_edge = benches.SUPPLY_FIRST_EDGE + 2 * k
+        values[sample_edge + 1] = level + 0.01        # held input, moved by a large kick
+        values[sample_edge + 2] = 0.1 * level + kicks[k]
+    record["held"] = held_wave(record["time"], edges[sorted(values)],
+                               [values[n] for n in sorted(values)])
+    return record
+
+
+def test_supply_rejection_is_the_rms_of_residue_changes_alone():
+    quiet = supply_record([0.0] * 8)
+    kicks = [3e-3, -3e-3, 3e-3, -3e-3, 0, 0, 0, 0]
+    kicked = supply_record(kicks)
+    for name in ("held",):
+        kicked[name] = kicked[name] + 0.0
+    figures = benches.FIGURES["supply_rejection"](kicked, quiet)
+    assert figures["residue_rms_mv"] == pytest.approx(1e3 * np.sqrt(4 * 9e-6 / 8), rel=1e-6)
+
+
+def test_supply_rejection_ignores_the_held_input():
+    quiet = supply_record([0.0] * 8)
+    kicked = supply_record([0.0] * 8)
+    figures = benches.FIGURES["supply_rejection"](kicked, quiet)
+    assert figures["residue_rms_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+# ---------------------------------------------------------------- whole macro
+
+def test_macro_figures_from_a_record():
+    cycles = benches.MACRO_FIRST_EDGE + benches.ITERATIONS + 1
+    record = clock_record(cycles)
+    edges = rise_times(cycles)
+    judged = edges[benches.MACRO_FIRST_EDGE:benches.MACRO_FIRST_EDGE + benches.ITERATIONS]
+    x, held, decided = 0.05, [], []
+    for _ in judged:
+        d = 1 if x > 0.125 else (-1 if x < -0.125 else 0)
+        held.append(x)
+        decided.append(d)
+        x = 1.9825 * x - 0.9825 * 0.5 * d
+    time = record["time"]
+    record["held"] = held_wave(time, judged, held)
+    record["dec_up"] = held_wave(time, judged, [VDD * (d == 1) for d in decided])
+    record["dec_dn"] = held_wave(time, judged, [VDD * (d == -1) for d in decided])
+
+    strobe = np.zeros_like(time)
+    bits = {bit: np.zeros_like(time) for bit in range(8)}
+    for k, edge in enumerate(judged):
+        if k % 8 == 7:
+            word = measure.corrected_word(decided[k - 7:k + 1])
+            window = (time >= edge + 1e-9) & (time < edge + 99e-9)
+            strobe[window] = VDD
+            for bit in range(8):
+                bits[bit][window] = VDD * ((word >> bit) & 1)
+    record["word_valid"] = strobe
+    for bit in range(8):
+        record[f"word{bit}"] = bits[bit]
+
+    figures = benches.macro(record)
+    assert figures["good_words"] == 25
+    assert figures["residue_peak_v"] == pytest.approx(max(abs(v) for v in held))
+
+    record["word3"] = np.zeros_like(time)
+    assert benches.macro(record)["good_words"] < 25
+
+
+# ---------------------------------------------------------------- settling
+
+def settling_record(early_error):
+    first = benches.SETTLING_FIRST_EDGE
+    starts = []
+    time_point = 51e-9
+    for n in range(first + 4):
+        starts.append(time_point)
+        time_point += (benches.SETTLING_STRETCH if n in (first + 1, first + 3) else 50e-9) + 50e-9
+    time = np.arange(0, time_point + 50e-9, 0.1e-9)
+    phase = np.zeros_like(time)
+    residue = np.zeros_like(time)
+    for n, start in enumerate(starts):
+        length = benches.SETTLING_STRETCH if n in (first + 1, first + 3) else 48e-9
+        window = (time >= start) & (time < start + length)
+        phase[window] = VDD
+        if n >= first:
+            sign = -1 if n < first + 2 else 1
+            error = early_error if n in (first, first + 2) else 0.0
+            residue[window] = sign * 0.5 * (1 - np.exp(-(time[window] - start) / 1e-9)) + error
+    return {"time": time, "residue": residue, "phi1": phase}
+
+
+def test_settling_error_against_the_stretched_phase():
+    figures = benches.settling(settling_record(0.25e-3))
+    assert figures["error_pct"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["step_v"] == pytest.approx(0.5, rel=1e-3)
+    assert benches.settling(settling_record(0.0))["error_pct"] < 1e-6
+
+
+def test_settling_fails_without_a_full_step():
+    record = settling_record(0.0)
+    record["residue"] = 0.5 * record["residue"]
+    with pytest.raises(MeasureError):
+        benches.settling(record)
+
+
+# ---------------------------------------------------------------- stimuli
+
+@pytest.mark.parametrize("path", sorted(stimuli.OUTPUTS))
+def test_committed_stimuli_match_their_generator(path):
+    with open(path) as handle:
+        assert handle.read() == stimuli.OUTPUTS[path](), f"rerun python3 -m ataxic_dither.stimuli for {path}"
+
+
+def test_sel_and_levels_change_only_in_phi2():
+    sel, level = stimuli.conversion_schedule(benches.SUPPLY_FIRST_EDGE, benches.SUPPLY_LEVELS)
+    for time, _ in sel[1:] + level[1:]:
+        phase = (time - stimuli.FIRST_RISE) % 100e-9
+        assert 50e-9 + 5e-9 < phase < 100e-9 - 5e-9
+
+
+def test_square_moves_an_eighth_period_each_level():
+    first, levels = benches.SUPPLY_FIRST_EDGE, benches.SUPPLY_LEVELS
+    points = stimuli.square_points(first, levels)
+    phases = []
+    for k in range(len(levels)):
+        edge = stimuli.rise(first + 2 * k)
+        rising = min(t0 for (t0, v0), (t1, v1) in zip(points, points[1:])
+                     if t0 >= edge and v0 == -1 and v1 == 1)
+        phases.append(((rising - edge) % stimuli.SQUARE_PERIOD) / stimuli.SQUARE_PERIOD)
+    steps = np.diff(phases) % 1.0
+    assert np.allclose(steps, 0.125, atol=1e-3)
+
+
+# ---------------------------------------------------------------- trim
+
+def ideal_conversion(level, gain, reference=0.5):
+    x, decided, held = level, [], []
+    for _ in range(benches.CONVERSION):
+        d = 1 if x > 0.125 else (-1 if x < -0.125 else 0)
+        decided.append(d)
+        held.append(x)
+        x = gain * x - (gain - 1) * reference * d
+    return decided, held
+
+
+def trim_record(gain, level_shift=0.0):
+    first = benches.TRIM_FIRST_SAMPLE_EDGE
+    cycles = first + benches.CONVERSION * len(benches.TRIM_LEVELS) + 2
+    record = clock_record(cycles)
+    edges = rise_times(cycles)
+    time = record["time"]
+    held = np.zeros_like(time)
+    level = np.zeros_like(time)
+    up, down, strobe = (np.zeros_like(time) for _ in range(3))
+    for k, value in enumerate(benches.TRIM_LEVELS):
+        sample = first + benches.CONVERSION * k
+        level[time >= edges[sample] - 30e-9] = value + level_shift
+        decided, values = ideal_conversion(value, gain)
+        for n, (d, x) in enumerate(zip(decided, values)):
+            edge = edges[sample + 1 + n]
+            held[time >= edge - 20e-9] = x
+            window = (time >= edge + 1e-9) & (time < edge + 99e-9)
+            up[window] = VDD * (d == 1)
+            down[window] = VDD * (d == -1)
+            if n == 0:
+                strobe[window] = VDD
+    record.update(held=held, level=level, dec1=up, dec0=down, dec_first=strobe)
+    return record
+
+
+def test_trim_estimate_agrees_with_the_one_step_gain():
+    figures = benches.trim(trim_record(1.9825), current_code=8)
+    assert figures["one_step_gain"] == pytest.approx(1.9825, abs=1e-6)
+    assert figures["gain_error_pct"] < 0.05
+    assert figures["code"] == 8
+
+
+@pytest.mark.parametrize("gain, code", [(1.9922, 10), (1.9728, 6)])
+def test_trim_code_moves_against_the_gain(gain, code):
+    assert benches.trim(trim_record(gain), current_code=8)["code"] == code
+
+
+def test_trim_refuses_misplaced_levels():
+    with pytest.raises(MeasureError):
+        benches.trim(trim_record(1.9825, level_shift=0.01), current_code=8)
+
+
+def test_committed_trim_code_is_read(tmp_path):
+    path = tmp_path / "code.sp"
+    path.write_text("* code\n.param trim_code = 11\n")
+    assert benches.committed_trim_code(str(path)) == 11
+    path.write_text("* no code\n")
+    with pytest.raises(MeasureError):
+        benches.committed_trim_code(str(path))
+
+
+# ---------------------------------------------------------------- recovery
+
+def recovery_record(late_peak):
+    cycles = 120
+    record = clock_record(cycles)
+    edges = rise_times(cycles)
+    time = record["time"]
+    record["mode"] = np.where(time < edges[40] + 70e-9, VDD, 0.0)
+    values = [0.45] * 41 + [0.2] * (cycles - 41)
+    values[41 + 45] = late_peak
+    record["held"] = held_wave(time, edges, values)
+    return record
+
+
+def test_recovery_reads_the_peak_after_thirty_iterations():
+    figures = benches.recovery(recovery_record(-0.35))
+    assert figures["driven_peak_v"] == pytest.approx(0.45)
+    assert figures["peak_after30_v"] == pytest.approx(0.35)
+    assert benches.recovery(recovery_record(0.1))["peak_after30_v"] == pytest.approx(0.2)
+
+
+def test_recovery_needs_one_mode_change():
+    record = recovery_record(0.1)
+    record["mode"] = np.zeros_like(record["mode"])
+    with pytest.raises(MeasureError):
+        benches.recovery(record)
