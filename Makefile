@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check macro clean
+.PHONY: all build test signoff check macro review-runs clean
 
 all: build
 
@@ -38,6 +38,13 @@ check: test signoff
 
 macro: build
 	$(SIGNOFF) sim signoff/ataxic_dither.toml macro --corner typical
+
+# Runs that no locked row covers: switch on-resistance at slow_cold, and
+# recovery from a driven conversion at 0.45 V. Their results are kept in
+# the README.
+review-runs: build
+	$(SIGNOFF) sim signoff/ataxic_dither.toml switch_ron --corner slow_cold
+	$(SIGNOFF) sim signoff/ataxic_dither.toml recovery --corner typical
 
 clean:
 	rm -rf build

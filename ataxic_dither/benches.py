@@ -37,9 +37,11 @@ TRIM_CODE_FILE = "benches/trim_code.sp"
 ONE_STEP_LEVEL = 0.09          # middle-branch levels for the one-step reference
 
 SETTLING_FIRST_EDGE = 30
-SETTLING_STRETCH = 1e-6        # stretched phi1, long enough to settle fully
-SETTLING_INPUT = 0.0045        # with the reference, a 0.5 V output step
+SETTLING_STRETCH = 500e-9      # stretched phi1, long enough to settle fully
+SETTLING_INPUT = 0.1261        # times G, a residue of 0.25 V
+SETTLING_STEP = 0.5            # the residue moves from -0.25 V to +0.25 V and back
 SETTLING_TIME = 40e-9
+SETTLING_FINAL = 400e-9
 
 
 def all_edges(record):
@@ -145,21 +147,24 @@ def trim(record, current_code=None):
 # ---------------------------------------------------------------- settling
 
 def settling(record):
-    """Residue 40 ns after phi1 rises, against the end of a stretched phi1."""
+    """Residue 40 ns into phi1 against the end of a stretched phi1.
+
+    Both phases follow the same previous residue, so only the time differs.
+    The error is taken against the 0.5 V change of the residue.
+    """
     time = column(record, "time")
     residue = column(record, "residue")
     phase = column(record, "phi1")
     starts = measure.rising_edges(time, phase, 0.5 * np.max(phase))
     first = SETTLING_FIRST_EDGE
-    if starts.size < first + 4:
+    if starts.size < first + 8:
         raise MeasureError("the record does not reach the stretched phases")
-    early = measure.sample(time, residue, starts[[first, first + 2]] + SETTLING_TIME)
-    final = measure.sample(time, residue, starts[[first + 1, first + 3]] + SETTLING_STRETCH - 2e-9)
-    if np.min(np.abs(final)) < 0.4:
-        raise MeasureError("the stretched phases did not reach the 0.5 V step")
-    step = float(np.mean(np.abs(final)))
-    return {"error_pct": measure.settling_error_pct(early, final, step),
-            "step_v": step}
+    early = measure.sample(time, residue, starts[[first + 1, first + 5]] + SETTLING_TIME)
+    final = measure.sample(time, residue, starts[[first + 3, first + 7]] + SETTLING_FINAL)
+    if not (final[0] > 0.2 and final[1] < -0.2):
+        raise MeasureError("the stretched phases did not reach +-0.25 V")
+    return {"error_pct": measure.settling_error_pct(early, final, SETTLING_STEP),
+            "final_v": float(final[0])}
 
 
 # ---------------------------------------------------------------- supply rejection

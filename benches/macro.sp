@@ -41,12 +41,14 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
+* The run starts from zero node voltages with the supplies on (uic), like a
+* power-up, because the latches have no single operating point.
 .control
 save clk v(xdut.shp) v(xdut.shn) dec_up dec_dn word_valid
 + word7 word6 word5 word4 word3 word2 word1 word0
 + avdd dvdd vrefp vrefn vcm iref vavdd#branch vdvdd#branch
 + vvrefp#branch vvrefn#branch vvcm#branch
-tran 0.5n 24.45u 0 2n
+tran 0.5n 24.45u 0 2n uic
 
 * power over the 200 judged iterations, edges 35 to 234
 let supply_power = -(v(avdd)*i(vavdd) + v(dvdd)*i(vdvdd)

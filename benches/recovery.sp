@@ -41,9 +41,11 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
+* The run starts from zero node voltages with the supplies on (uic), like a
+* power-up, because the latches have no single operating point.
 .control
 save clk mode v(xdut.shp) v(xdut.shn)
-tran 0.5n 13u 0 2n
+tran 0.5n 13u 0 2n uic
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk mode
 set wr_singlescale

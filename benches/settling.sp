@@ -6,10 +6,11 @@ settling of the residue stage after a 0.5 V differential step
 
 * The residue stage with its real clock phases, bias and load (the S/H
 * sampling it and the coarse ADC on the S/H's input). The S/H output is
-* replaced by a 100 Ohm source, and the reference selects come from the
-* bench, so that the output steps 0.5 V from its reset level (-4.5 mV in
-* with up gives -0.5 V, +4.5 mV with dn gives +0.5 V). Each step is taken
-* in a normal phi1 and again in a 1 us phi1, whose end is the final value.
+* replaced by a 100 Ohm source and mid is selected, so the residue swings
+* between -0.25 V and +0.25 V, a 0.5 V differential step from one iteration
+* to the next (the outputs are shorted between amplify phases). Each step is
+* read 40 ns into a normal phi1 and at the end of a 500 ns phi1 that follows
+* the same residue.
 
 .include ../circuits/sample_hold.sp
 .include ../circuits/residue_stage.sp
@@ -45,12 +46,12 @@ xclk clk sel phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 * ---------------------------------------------------------------- driven inputs
 rshp shp_source shp 100
 rshn shn_source shn 100
-xup   up_source   up   dvdd 0 output_buffer
-xupb  upb_source  upb  dvdd 0 output_buffer
 xmid  mid_source  mid  dvdd 0 output_buffer
 xmidb midb_source midb dvdd 0 output_buffer
-xdn   dn_source   dn   dvdd 0 output_buffer
-xdnb  dnb_source  dnb  dvdd 0 output_buffer
+vup   up  0 0
+vdn   dn  0 0
+vupb  upb 0 {vdd_digital}
+vdnb  dnb 0 {vdd_digital}
 
 * ---------------------------------------------------------------- stage under test
 .include include/trim_pins.sp
@@ -72,9 +73,11 @@ cresp resp 0 40f
 cresn resn 0 40f
 
 * ---------------------------------------------------------------- analysis
+* The run starts from zero node voltages with the supplies on (uic), like a
+* power-up, because the latches have no single operating point.
 .control
 save phi1 resp resn
-tran 0.1n $&stop_time 0 0.5n
+tran 0.1n $&stop_time 0 2n uic
 let residue = v(resp) - v(resn)
 linearize residue phi1
 set wr_singlescale

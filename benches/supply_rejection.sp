@@ -32,9 +32,11 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
+* The run starts from zero node voltages with the supplies on (uic), like a
+* power-up, because the latches have no single operating point.
 .control
 save clk v(xdut.shp) v(xdut.shn)
-tran 0.5n $&stop_time 0 0.5n
+tran 0.5n $&stop_time 0 1n uic
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
 set wr_singlescale
@@ -43,7 +45,7 @@ wrdata supply_kicked.dat held clk
 
 alterparam square_amplitude = 0
 reset
-tran 0.5n $&stop_time 0 0.5n
+tran 0.5n $&stop_time 0 1n uic
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
 wrdata supply_quiet.dat held clk

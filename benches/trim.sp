@@ -37,9 +37,11 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
+* The run starts from zero node voltages with the supplies on (uic), like a
+* power-up, because the latches have no single operating point.
 .control
 save clk inp inn v(xdut.shp) v(xdut.shn) dec1 dec0 dec_first
-tran 0.5n $&stop_time 0 2n
+tran 0.5n $&stop_time 0 2n uic
 let held = v(xdut.shp) - v(xdut.shn)
 let level = v(inp) - v(inn)
 linearize held level clk dec1 dec0 dec_first

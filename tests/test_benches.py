@@ -146,39 +146,45 @@ def test_macro_figures_from_a_record():
 
 # ---------------------------------------------------------------- settling
 
-def settling_record(early_error):
+def settling_record(early_error, swing=0.25, late_error=None):
     first = benches.SETTLING_FIRST_EDGE
+    stretched = (first + 3, first + 7)
+    signs = (-1, 1, -1, 1, 1, -1, 1, -1)
     starts = []
     time_point = 51e-9
-    for n in range(first + 4):
+    for n in range(first + 8):
         starts.append(time_point)
-        time_point += (benches.SETTLING_STRETCH if n in (first + 1, first + 3) else 50e-9) + 50e-9
+        time_point += (benches.SETTLING_STRETCH if n in stretched else 50e-9) + 50e-9
     time = np.arange(0, time_point + 50e-9, 0.1e-9)
     phase = np.zeros_like(time)
     residue = np.zeros_like(time)
     for n, start in enumerate(starts):
-        length = benches.SETTLING_STRETCH if n in (first + 1, first + 3) else 48e-9
+        length = benches.SETTLING_STRETCH - 2e-9 if n in stretched else 48e-9
         window = (time >= start) & (time < start + length)
         phase[window] = VDD
         if n >= first:
-            sign = -1 if n < first + 2 else 1
-            error = early_error if n in (first, first + 2) else 0.0
-            residue[window] = sign * 0.5 * (1 - np.exp(-(time[window] - start) / 1e-9)) + error
+            error = {first + 1: early_error,
+                     first + 5: early_error if late_error is None else late_error}.get(n, 0.0)
+            shape = 1 - np.exp(-(time[window] - start) / 1e-9)
+            residue[window] = signs[n - first] * (swing * shape + error)
     return {"time": time, "residue": residue, "phi1": phase}
 
 
 def test_settling_error_against_the_stretched_phase():
     figures = benches.settling(settling_record(0.25e-3))
     assert figures["error_pct"] == pytest.approx(0.05, rel=1e-3)
-    assert figures["step_v"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["final_v"] == pytest.approx(0.25, rel=1e-3)
     assert benches.settling(settling_record(0.0))["error_pct"] < 1e-6
 
 
-def test_settling_fails_without_a_full_step():
-    record = settling_record(0.0)
-    record["residue"] = 0.5 * record["residue"]
+def test_settling_takes_the_worse_step_in_either_order():
+    assert benches.settling(settling_record(0.5e-3, late_error=0.1e-3))["error_pct"] == pytest.approx(0.1, rel=1e-3)
+    assert benches.settling(settling_record(0.1e-3, late_error=-0.5e-3))["error_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_settling_fails_without_a_full_swing():
     with pytest.raises(MeasureError):
-        benches.settling(record)
+        benches.settling(settling_record(0.0, swing=0.1))
 
 
 # ---------------------------------------------------------------- stimuli
