@@ -15,21 +15,25 @@ rsel  sel_src sel 200
 xdut clk sel phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb phi1r phi1rb phi1i phi1ib dvdd 0 clock_phases
 
 * ---------------------------------------------------------------- loads
-* switch gates of the S/H and residue stage, plus the coarse ADC's own
-cphi1   phi1   0 0.17p
-cphi1b  phi1b  0 0.27p
-cphi1e  phi1e  0 0.10p
+* Switch gates of the S/H and residue stage, plus the coarse ADC's own
+* gates (phi1 15 fF, phi1b 30 fF, phi1e 10 fF, phi1eb 20 fF, phi2 and
+* phi2b 15 fF each).
+cphi1   phi1   0 0.165p
+cphi1b  phi1b  0 0.28p
+cphi1e  phi1e  0 0.09p
 cphi1eb phi1eb 0 0.10p
 cphi1r  phi1r  0 0.10p
 cphi1rb phi1rb 0 0.20p
 cphi1i  phi1i  0 0.10p
 cphi1ib phi1ib 0 0.20p
-cphi2   phi2   0 0.32p
-cphi2b  phi2b  0 0.62p
-cphi2e  phi2e  0 0.10p
-cphi2eb phi2eb 0 0.10p
+cphi2   phi2   0 0.315p
+cphi2b  phi2b  0 0.615p
+cphi2e  phi2e  0 0.08p
+cphi2eb phi2eb 0 0.08p
 
 .control
+* Started from rest (uic) because the operating point of the phase loop
+* does not converge at slow_cold. Every figure comes from 195 ns on.
 tran 50p 420n uic
 
 let half = v(dvdd)[0]/2

@@ -59,6 +59,8 @@ cdecu dec_up 0 10f
 cdecd dec_dn 0 10f
 
 .control
+* Started from rest (uic) because the operating point of the clock phase
+* loop does not converge at slow_cold. The ramps start at 260 ns.
 tran 0.5n 560n uic
 
 * ---------------------------------------------------------------- capacitance

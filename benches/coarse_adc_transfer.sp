@@ -77,6 +77,8 @@ cdecu dec_up 0 10f
 cdecd dec_dn 0 10f
 
 .control
+* Started from rest (uic) because the operating point of the clock phase
+* loop does not converge at slow_cold. The search starts at 225 ns.
 tran 0.5n 2760n uic
 
 let half = v(dvdd)[0]/2
@@ -108,8 +110,8 @@ let decision_time_ns = vecmax(times)*1e9
 let decision_time_min_ns = vecmin(times)*1e9
 
 * ---------------------------------------------------------------- selects
-* Mid-phi1 samples of cycles 12, 13, 25 and 26 expect mid, up, mid and dn;
-* all must be low in phi2.
+* Mid-phi1 samples of cycles 12, 13, 25 and 26 expect mid, up, mid and dn,
+* and every select must be low in phi2.
 meas tran s1_up  find v(up)  at=1275n
 meas tran s1_mid find v(mid) at=1275n
 meas tran s1_dn  find v(dn)  at=1275n

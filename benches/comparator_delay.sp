@@ -24,7 +24,7 @@ rstrobe strobe_src strobe_n 100
 * ---------------------------------------------------------------- input
 * The input is 0.35 V on both sides while the offset is stored and steps
 * by the differential level 42 ns into each period. Cycles 1 to 10 search
-* the offset from 0 in halving steps of 8 mV; cycles 11 to 13 then sit
+* the offset from 0 in halving steps of 8 mV, and cycles 11 to 13 then sit
 * 1 mV below, above and below it. The search sources belong to the
 * testbench.
 vwindow window 0 pulse(0 1 42n 0.2n 0.2n 55n 100n)
@@ -47,6 +47,7 @@ coutp outp 0 10f
 coutn outn 0 10f
 
 .control
+* Started from rest (uic). The search starts at 215 ns.
 tran 0.5n 1450n uic
 
 let half = v(dvdd)[0]/2

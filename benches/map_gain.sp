@@ -4,10 +4,11 @@ map gain, one-step slope in the middle branch at the committed trim code
 * One-step map gain at the committed trim code
 * ----------------------------------------------------------------------------
 
-* Four two-iteration conversions in driven mode. sel samples each level in
-* the cycle of edges 30, 32, 34 and 36, and the S/H holds the input and then
-* the first residue. The gain is the slope of held residue against held
-* input, both read at the S/H output, so the S/H's own gain is included.
+* Four two-iteration conversions in driven mode, after 20 cycles of
+* settling. sel samples each level in the cycle of edges 20, 22, 24 and 26,
+* and the S/H holds the input and then the first residue. The gain is the
+* slope of held residue against held input, both read at the S/H output,
+* so the S/H's own gain is included.
 
 .include include/macro_core.sp
 .include include/map_gain_stimuli.sp

@@ -49,7 +49,7 @@ xt3g  sum t3  cap_cmim w=1.2u l=1.2u
 xt3h  sum t3  cap_cmim w=1.2u l=1.2u
 
 * ---------------------------------------------------------------- trim switches
-* Static selects. 12 kOhm into at most 19 fF adds 0.2 ns, well inside the
+* Static selects. 18 kOhm into at most 19 fF adds 0.34 ns, well inside the
 * 4 ns settling time constant of the stage.
 xs0on  t0 cf  trim0  trim0b dvdd vss tgate_small
 xs0off t0 vcm trim0b trim0  dvdd vss tgate_small

@@ -3,17 +3,6 @@
 * Non-overlapping two-phase clock with early phases
 * ----------------------------------------------------------------------------
 
-* Every phase is gated from phase1_n or phase2_n through a matched gate and
-* a two-stage driver, so the non-overlap is set in the core and the drivers
-* cancel. The complement of each phase is passed through an always-on
-* transmission gate in place of one inverter, which keeps the true and
-* complement edges within a few tens of ps.
-*
-* The next phase starts one delay after the early phase ends and only once
-* the late phase has ended too. The delay uses an NMOS gate capacitor, whose
-* threshold moves against the gate delays over corners. The early lead uses
-* a PMOS gate capacitor. Both resistors are rppd.
-
 .subckt clock_phases clk sel phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + phi1r phi1rb phi1i phi1ib dvdd vss
 
@@ -28,7 +17,8 @@ xselbuf_n     sel_p         sel_n         vss        vss  sg13_lv_nmos w=0.5u  l
 xselbuf_p     sel_p         sel_n         dvdd       dvdd sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u    pd=2.68u     $ twice the NMOS
 
 * ---------------------------------------------------------------- phase gates
-* phase1_n = not (clk and phase 2 held off and late phase 2 over)
+* A phase starts one delay after the other phase's early copy ends, and
+* only once its late copy has ended too.
 xph1a_n       phase1_n      clk_p         ph1_ab     vss  sg13_lv_nmos w=9u    l=0.13u ng=1 as=3.06p  ad=3.06p  ps=18.68u   pd=18.68u    $ three in series, about 40 fF of gate load
 xph1b_n       ph1_ab        hold2_n       ph1_bc     vss  sg13_lv_nmos w=9u    l=0.13u ng=1 as=3.06p  ad=3.06p  ps=18.68u   pd=18.68u    $ as above
 xph1c_n       ph1_bc        phase2_late_n vss        vss  sg13_lv_nmos w=9u    l=0.13u ng=1 as=3.06p  ad=3.06p  ps=18.68u   pd=18.68u    $ as above
@@ -44,7 +34,7 @@ xph2c_p       phase2_n      phase1_late_n dvdd       dvdd sg13_lv_pmos w=9u    l
 
 * ---------------------------------------------------------------- early lead
 * The late phase ends 0.33 to 0.51 ns after the early one.
-xlead1_r  phase1_n lead1 vss rppd w=0.5u l=7u b=0  $ 2.3 kOhm with the gate cap below
+xlead1_r  phase1_n lead1 vss rppd w=0.5u l=7u b=0  $ 3.7 kOhm with the gate cap below
 xlead2_r  phase2_n lead2 vss rppd w=0.5u l=7u b=0  $ as above
 xlead1_c      dvdd          lead1         dvdd       dvdd sg13_lv_pmos w=2.5u  l=2u    ng=1 as=0.85p  ad=0.85p  ps=5.68u    pd=5.68u     $ 5 um2 gate cap, lead delay
 xlead1a_n     lead1_out     lead1         vss        vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u    pd=2.68u     $ small load on the slow node
@@ -59,8 +49,10 @@ xlead2b_p     phase2_late_n lead2_out     dvdd       dvdd sg13_lv_pmos w=6u    l
 
 * ---------------------------------------------------------------- non-overlap delay
 * From the end of the early phase to the start of the other phase, 1.5 to
-* 1.9 ns, so the late phase ends 1.07 to 1.31 ns before it.
-xgap1_r   phase1_n gap1 vss rppd w=0.5u l=19.5u b=0  $ 5.7 kOhm with the gate cap below
+* 1.9 ns, so the late phase ends 1.07 to 1.31 ns before it. The capacitor
+* is an NMOS gate because its threshold moves against the gate delays
+* over the corners. An rppd with a MIM capacitor varied too much.
+xgap1_r   phase1_n gap1 vss rppd w=0.5u l=19.5u b=0  $ 10 kOhm with the gate cap below
 xgap2_r   phase2_n gap2 vss rppd w=0.5u l=19.5u b=0  $ as above
 xgap1_c       vss           gap1          vss        vss  sg13_lv_nmos w=4u    l=4u    ng=1 as=1.36p  ad=1.36p  ps=8.68u    pd=8.68u     $ 16 um2 gate cap, non-overlap delay
 xgap1a_n      gap1_out      gap1          vss        vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u    pd=2.68u     $ small load on the slow node
@@ -75,9 +67,11 @@ xgap2b_p      hold2_n       gap2_out      dvdd       dvdd sg13_lv_pmos w=2u    l
 
 * ---------------------------------------------------------------- phase drivers
 * Each phase gate is an AOI21, out = not (A and B or C), so that all six
-* have the same pull-up and pull-down paths.
+* have the same pull-up and pull-down paths. The complement is driven
+* through an always-on pass gate in place of the pre-driver, which keeps
+* each complement within a few tens of ps of its phase.
 
-* phi1e: phase1_n alone; B held on so the gate matches the late ones
+* phi1e: phase1_n alone, with B held on so the gate matches the late ones
 xphi1e_a_n    gate_phi1e    phase1_n      phi1e_ab   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u     $ drives its pass gate and final stage, fanout about 4
 xphi1e_b_n    phi1e_ab      dvdd          vss        vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u     $ in series with A
 xphi1e_c_n    gate_phi1e    vss           vss        vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u    pd=2.68u     $ half of the series pair
@@ -93,7 +87,7 @@ xphi1e_pass_p gate_phi1e    vss           pass_phi1e dvdd sg13_lv_pmos w=1.6u  l
 xphi1eb_out_n phi1eb        pass_phi1e    vss        vss  sg13_lv_nmos w=3.2u  l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u    pd=7.08u     $ 0.10 pF in under 0.25 ns at the slow corners
 xphi1eb_out_p phi1eb        pass_phi1e    dvdd       dvdd sg13_lv_pmos w=6.4u  l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u   pd=13.48u    $ twice the NMOS
 
-* phi1: phase1_n and its late copy; C held off
+* phi1: phase1_n and its late copy, with C held off
 xphi1_a_n     gate_phi1     phase1_n      phi1_ab    vss  sg13_lv_nmos w=5u    l=0.13u ng=1 as=1.7p   ad=1.7p   ps=10.68u   pd=10.68u    $ drives its pass gate and final stage, fanout about 4
 xphi1_b_n     phi1_ab       phase1_late_n vss        vss  sg13_lv_nmos w=5u    l=0.13u ng=1 as=1.7p   ad=1.7p   ps=10.68u   pd=10.68u    $ in series with A
 xphi1_c_n     gate_phi1     vss           vss        vss  sg13_lv_nmos w=2.5u  l=0.13u ng=1 as=0.85p  ad=0.85p  ps=5.68u    pd=5.68u     $ half of the series pair
@@ -141,7 +135,7 @@ xphi1i_pass_p gate_phi1i    vss           pass_phi1i dvdd sg13_lv_pmos w=3.2u  l
 xphi1ib_out_n phi1ib        pass_phi1i    vss        vss  sg13_lv_nmos w=6.4u  l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u   pd=13.48u    $ 0.20 pF in under 0.25 ns at the slow corners
 xphi1ib_out_p phi1ib        pass_phi1i    dvdd       dvdd sg13_lv_pmos w=12.8u l=0.13u ng=2 as=4.352p ad=2.432p ps=26.96u   pd=13.56u    $ twice the NMOS
 
-* phi2e: phase2_n alone; B held on so the gate matches the late ones
+* phi2e: phase2_n alone, with B held on so the gate matches the late ones
 xphi2e_a_n    gate_phi2e    phase2_n      phi2e_ab   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u     $ drives its pass gate and final stage, fanout about 4
 xphi2e_b_n    phi2e_ab      dvdd          vss        vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u    pd=4.68u     $ in series with A
 xphi2e_c_n    gate_phi2e    vss           vss        vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u    pd=2.68u     $ half of the series pair
@@ -157,7 +151,7 @@ xphi2e_pass_p gate_phi2e    vss           pass_phi2e dvdd sg13_lv_pmos w=1.6u  l
 xphi2eb_out_n phi2eb        pass_phi2e    vss        vss  sg13_lv_nmos w=3.2u  l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u    pd=7.08u     $ 0.10 pF in under 0.25 ns at the slow corners
 xphi2eb_out_p phi2eb        pass_phi2e    dvdd       dvdd sg13_lv_pmos w=6.4u  l=0.13u ng=1 as=2.176p ad=2.176p ps=13.48u   pd=13.48u    $ twice the NMOS
 
-* phi2: phase2_n and its late copy; C held off
+* phi2: phase2_n and its late copy, with C held off
 xphi2_a_n     gate_phi2     phase2_n      phi2_ab    vss  sg13_lv_nmos w=11.2u l=0.13u ng=2 as=3.808p ad=2.128p ps=23.76u   pd=11.96u    $ drives its pass gate and final stage, fanout about 4
 xphi2_b_n     phi2_ab       phase2_late_n vss        vss  sg13_lv_nmos w=11.2u l=0.13u ng=2 as=3.808p ad=2.128p ps=23.76u   pd=11.96u    $ in series with A
 xphi2_c_n     gate_phi2     vss           vss        vss  sg13_lv_nmos w=5.6u  l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u   pd=11.88u    $ half of the series pair

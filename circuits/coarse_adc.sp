@@ -3,18 +3,12 @@
 * Two-comparator 1.5-bit coarse ADC with one-hot encoder
 * ----------------------------------------------------------------------------
 
-* Each comparator sees the input through 4 unit capacitors per side and the
-* threshold through 1 unit, whose plate steps from vcm to vrefp or vrefn in
-* phi2, which gives +-(vrefp - vrefn)/4. The summing nodes are reset to vrefn
-* and released on phi1e, the edge on which the S/H samples, so the charge
-* they inject does not depend on the input. In phi2 the two sampling plates
-* are shorted together and the comparators fire once the delayed strobe
-* arrives.
-
 .subckt coarse_adc inp inn vrefp vrefn vcm vbn_cmp phi1 phi1b phi1e phi1eb
 + phi2 phi2b phi2e phi2eb up upb mid midb dn dnb dec_up dec_dn avdd dvdd vss
 
 * ---------------------------------------------------------------- input sampling
+* The plates track inp and inn in phi1 and are shorted together in phi2,
+* which steps each summing node by its share of the held input.
 xsample_p  inp       sample_p  phi1 phi1b dvdd vss tgate_small
 xsample_n  inn       sample_n  phi1 phi1b dvdd vss tgate_small
 xshort1    sample_p  sample_n  phi2 phi2b dvdd vss tgate_small
@@ -22,19 +16,24 @@ xshort2    sample_p  sample_n  phi2 phi2b dvdd vss tgate_small
 xshort3    sample_p  sample_n  phi2 phi2b dvdd vss tgate_small
 
 * ---------------------------------------------------------------- threshold plates
+* Both sit at vcm in phi1 and step to vrefp and vrefn in phi2. Through one
+* unit against four input units this sets the thresholds at
+* +-(vrefp - vrefn)/4.
 xhigh_cm   ref_high  vcm       phi1 phi1b dvdd vss tgate_small
 xhigh_ref  ref_high  vrefp     phi2 phi2b dvdd vss tgate_small
 xlow_cm    ref_low   vcm       phi1 phi1b dvdd vss tgate_small
 xlow_ref   ref_low   vrefn     phi2 phi2b dvdd vss tgate_small
 
 * ---------------------------------------------------------------- summing node reset
+* Released on phi1e, the edge on which the S/H samples, so the charge
+* injected here does not depend on the input.
 xreset_up_p  sum_up_p  vrefn  phi1e phi1eb dvdd vss tgate_small
 xreset_up_n  sum_up_n  vrefn  phi1e phi1eb dvdd vss tgate_small
 xreset_dn_p  sum_dn_p  vrefn  phi1e phi1eb dvdd vss tgate_small
 xreset_dn_n  sum_dn_n  vrefn  phi1e phi1eb dvdd vss tgate_small
 
 * ---------------------------------------------------------------- capacitors
-* Unit 2.2 x 2.2 um (7.6 fF); top plates on the summing nodes.
+* Unit 2.2 x 2.2 um (7.6 fF), top plates on the summing nodes.
 xcin_up_p1  sum_up_p  sample_p  cap_cmim w=2.2u l=2.2u
 xcin_up_p2  sum_up_p  sample_p  cap_cmim w=2.2u l=2.2u
 xcin_up_p3  sum_up_p  sample_p  cap_cmim w=2.2u l=2.2u
@@ -44,12 +43,12 @@ xcin_up_n1  sum_up_n  sample_n  cap_cmim w=2.2u l=2.2u
 xcin_up_n2  sum_up_n  sample_n  cap_cmim w=2.2u l=2.2u
 xcin_up_n3  sum_up_n  sample_n  cap_cmim w=2.2u l=2.2u
 xcin_up_n4  sum_up_n  sample_n  cap_cmim w=2.2u l=2.2u
-xcref_up_n  sum_up_n  ref_low  cap_cmim w=2.2u l=2.2u
+xcref_up_n  sum_up_n  ref_low   cap_cmim w=2.2u l=2.2u
 xcin_dn_p1  sum_dn_p  sample_p  cap_cmim w=2.2u l=2.2u
 xcin_dn_p2  sum_dn_p  sample_p  cap_cmim w=2.2u l=2.2u
 xcin_dn_p3  sum_dn_p  sample_p  cap_cmim w=2.2u l=2.2u
 xcin_dn_p4  sum_dn_p  sample_p  cap_cmim w=2.2u l=2.2u
-xcref_dn_p  sum_dn_p  ref_low  cap_cmim w=2.2u l=2.2u
+xcref_dn_p  sum_dn_p  ref_low   cap_cmim w=2.2u l=2.2u
 xcin_dn_n1  sum_dn_n  sample_n  cap_cmim w=2.2u l=2.2u
 xcin_dn_n2  sum_dn_n  sample_n  cap_cmim w=2.2u l=2.2u
 xcin_dn_n3  sum_dn_n  sample_n  cap_cmim w=2.2u l=2.2u
@@ -62,15 +61,15 @@ xcmp_up  sum_up_n  sum_up_p  up_q  up_qb  strobe_n  phi1e  phi1eb  vrefn  vbn_cm
 xcmp_dn  sum_dn_p  sum_dn_n  dn_q  dn_qb  strobe_n  phi1e  phi1eb  vrefn  vbn_cmp  avdd  dvdd  vss  comparator
 
 * ---------------------------------------------------------------- strobe
-* The latches fire about 2 ns into phi2, after the summing nodes settle,
-* and are reset as soon as phi2 ends.
+* The latches fire about 2 ns into phi2, once the summing nodes and the
+* preamplifiers have settled, and are reset as soon as phi2 ends.
 xstrobe_a_n   strobe_a     phi2      vss          vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ drives the delay resistor
 xstrobe_a_p   strobe_a     phi2      dvdd         dvdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ twice the NMOS
-xstrobe_r  strobe_a  strobe_rc  vss  rppd w=0.5u l=20u b=0  $ 5.5 kOhm with the gate cap below
+xstrobe_r  strobe_a  strobe_rc  vss  rppd w=0.5u l=20u b=0  $ 10 kOhm with the gate cap below
 xstrobe_c     vss          strobe_rc vss          vss  sg13_lv_nmos w=4u   l=4u    ng=1 as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ 16 um2 gate cap, strobe delay
 xstrobe_b_n   phi2_late    strobe_rc vss          vss  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u   $ small load on the slow node
 xstrobe_b_p   phi2_late    strobe_rc dvdd         dvdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ twice the NMOS
-xstrobe_na_n  strobe_n     phi2      strobe_ab    vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ two in series, 25 fF of latch gates
+xstrobe_na_n  strobe_n     phi2      strobe_ab    vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ two in series, 30 fF of latch gates
 xstrobe_nb_n  strobe_ab    phi2_late vss          vss  sg13_lv_nmos w=3u   l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ as above
 xstrobe_na_p  strobe_n     phi2      dvdd         dvdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ one alone pulls up
 xstrobe_nb_p  strobe_n     phi2_late dvdd         dvdd sg13_lv_pmos w=3u   l=0.13u ng=1 as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ as above

@@ -8,7 +8,30 @@ ataxic-dither design notes
 Each entry gives what failed, its cause and the fix. Figures come from the
 schematic at the corner named.
 
-1.1 Open-loop OTAs in their idle phase
+1.1 OTA common-mode feedback
+----------------------------
+
+A switched-capacitor CMFB acting on the first stage alone has the wrong sign
+through the inverting second stage, so the stage-1 common mode was
+undefined. Each OTA now has a second CMFB on the stage-1 loads and the
+output CMFB on the stage-2 loads. Bias replicas in 5 um fingers against OTA
+devices in 10 um fingers gave a 22 mV gate error and a 24 mV output
+common-mode error, so every replica copies finger width, length, current
+density and Vds. A 1.3 pF load gate against 54 fF sense caps took about 25
+cycles to converge (-114 mV at 3 us): only part of each stage-2 load is now
+steered by ctrl2, and the rest follows a one-tenth copy of the drivers'
+common-mode current. With sense caps alone between refreshes, a 2 to 7 mV
+stage-1 drift became 35 to 50 mV at the output, so two refresh pairs
+alternate in stage 1.
+
+1.2 Input-pair tail headroom
+----------------------------
+
+At avdd = 1.03 V and -40 C the tail had 32 mV of margin above Vdsat. vcmi
+was lowered from 0.26 V to 0.2 V, which leaves 51.5 mV for the worst device
+at slow_cold.
+
+1.3 Open-loop OTAs in their idle phase
 --------------------------------------
 
 With the summing nodes held at vcmi, each OTA runs open loop for half of
@@ -17,7 +40,7 @@ drives the outputs towards a rail and the next active phase starts with a
 recovery from saturation. A tgate now shorts each OTA's outputs in its idle
 phase, so every active phase starts from zero differential output.
 
-1.2 Whole-macro operating point
+1.4 Whole-macro operating point
 -------------------------------
 
 The operating point of the whole macro did not converge (gmin and source
@@ -27,7 +50,7 @@ testbench now starts from zero node voltages with the supplies on
 (``uic``), which is a power-up, and each one keeps at least 30 clocked
 cycles before its first measurement.
 
-1.3 Settling step beyond the linear swing
+1.5 Settling step beyond the linear swing
 -----------------------------------------
 
 The first settling testbench stepped the residue from its reset level to
@@ -39,7 +62,7 @@ outputs 5 mV apart in successive phases (typical). The residue range is
 -0.25 V to +0.25 V (a 0.5 V differential step between iterations) and
 compares two phases with the same history.
 
-1.4 Simulation time of the whole macro
+1.6 Simulation time of the whole macro
 --------------------------------------
 
 A 38-cycle driven run of the whole macro took 13 minutes at typical, about
@@ -48,9 +71,10 @@ is device evaluation of the PSP models (matrix load time), and the
 timepoints cluster in the first 5 ns after each switching event, where
 internal digital nodes move in tens of picoseconds. The plan's 6-minute
 budget for 200 iterations needs about five times fewer timepoints or
-devices. See section 2 for the figures of each run.
+devices. Sections 1.7 and 1.11 give what has been cut so far, and the
+README's table of results gives the run time of each long testbench.
 
-1.5 Common-mode feedback switch count
+1.7 Common-mode feedback switch count
 -------------------------------------
 
 The first OTA had 83 transistors, 64 of them in the switches of its two
@@ -63,3 +87,46 @@ common-mode error after start-up rose to 32.7 mV at typical, because a
 stage-1 drift while the loop runs on its sense caps alone is amplified at
 the output, so stage 1 keeps two pairs. Each OTA now has 43 transistors,
 and a 2 us residue-stage transient takes 28 % less CPU time.
+
+1.8 Clock non-overlap over corners
+----------------------------------
+
+Gate delay spreads about 2.2 times from fast_hot to the slow corners (FO4
+of 46 against 100 ps), so 1 to 2 ns of non-overlap and a 0.3 ns early lead
+cannot come from gate delays alone, and an rppd with a MIM cap still spread
+1.48 times. The next phase now starts a fixed delay after the other phase's
+early copy ends, through an rppd into an NMOS gate capacitance, whose
+threshold moves against the gate delays over corners.
+
+1.9 Comparator memory and offset
+--------------------------------
+
+The StrongARM nodes first drove the SR latch gates directly, whose
+capacitance depends on the stored state, and each decision was biased
+against the previous one by about 1 mV at the latch input. Equal buffer
+inverters and a NAND SR latch removed it. A plain preamplifier into the
+latch put one threshold 22.7 mV off; the preamplifier offset is now stored
+on the coupling caps, which took the threshold sigma to about 4 mV. Shorting
+the ADC input plates through one tgate_small settled with a time constant
+near 1 ns at slow_cold, so three are placed in parallel.
+
+1.10 Logic reset and output delay in simulation
+-----------------------------------------------
+
+A reset that is low from time zero gives no edge, so Verilator's two-state
+flops and the Icarus image under d_cosim saw no reset while clk was
+stopped. The logic testbench skips its first two cycles and asserts later
+resets mid-run, and the macro testbenches drive rst_n high for 1 ns before
+pulling it low. d_cosim adds a default 1 ns to every output; the model sets
+300 ps, about a register's clock-to-output delay.
+
+1.11 Simulator settings for the long runs
+-----------------------------------------
+
+A transient with tstep = 50 ps took 3.5 minutes where 0.5 ns took 46 s,
+because the largest step defaults to tstep, so every long deck sets the
+largest step apart. trtol = 20 (default 7) cut the timepoints by about a
+quarter; on the settling bench at typical the settled residue moved by
+1.2 uV and the error from 0.0075 % to 0.0074 %. The transistor output
+buffers of the logic's word and decision outputs (48 devices) were removed
+from the macro testbenches, because only sel reaches the analog blocks.

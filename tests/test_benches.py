@@ -66,7 +66,7 @@ def test_map_gain_is_not_read_one_cycle_off():
 
 def test_map_gain_needs_the_whole_record():
     record = map_gain_record(1.9825)
-    cut = record["time"] < 3.5e-6
+    cut = record["time"] < 0.9 * record["time"][-1]
     with pytest.raises(MeasureError):
         benches.map_gain({name: values[cut] for name, values in record.items()})
 
