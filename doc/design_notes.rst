@@ -130,3 +130,20 @@ quarter; on the settling bench at typical the settled residue moved by
 1.2 uV and the error from 0.0075 % to 0.0074 %. The transistor output
 buffers of the logic's word and decision outputs (48 devices) were removed
 from the macro testbenches, because only sel reaches the analog blocks.
+
+1.12 Clock generator simulation cost
+------------------------------------
+
+The first clock-phase generator (124 transistors, RC delay lines through
+logic thresholds, three-high stacks and pass gates) needed about 475
+timepoints and 1.8 s of CPU per cycle on its own, and a full sign-off run
+with it was projected at over two hours on this machine. It was replaced by
+a tapped-delay generator of 58 transistors: each phase ends on its own tap
+of the clk delay chain (the early copies on clk itself, the late copies one
+lead later) and starts once the other phase's late tap has fallen through
+an 8 kOhm rppd into a PMOS gate capacitance. A plain inverter chain spread
+about 2.1 times over the corners; an NMOS capacitor sensed near the top of
+its ramp widened the spread, and a PMOS capacitor sensed near Vtn narrowed
+it to 1.05 to 1.35 ns. Alone it takes 332 timepoints and 0.47 s per cycle.
+Its non-overlap does not wait for the other phase to fall, so it rests on
+matched delays, with 26 to 48 ps of margin to the 1 to 2 ns window.

@@ -32,21 +32,25 @@ def held_wave(time, edges, values):
     return wave
 
 
+def conversion_record(first, inputs, residues):
+    """Two-iteration conversions from edge first on: held input, then residue."""
+    cycles = first + 2 * len(inputs) + 2
+    record = clock_record(cycles)
+    edges = rise_times(cycles)
+    held_edges, values = [], []
+    for k, (sampled, residue) in enumerate(zip(inputs, residues)):
+        held_edges += [edges[first + 2 * k + 1], edges[first + 2 * k + 2]]
+        values += [sampled, residue]
+    record["held"] = held_wave(record["time"], held_edges, values)
+    return record
+
+
 # ---------------------------------------------------------------- one-step gain
 
 def map_gain_record(gain, offset=0.0):
     levels = benches.MAP_GAIN_LEVELS
-    cycles = benches.MAP_GAIN_FIRST_EDGE + 2 * len(levels) + 2
-    record = clock_record(cycles)
-    edges = rise_times(cycles)
-    values = {}
-    for k, level in enumerate(levels):
-        sample_edge = benches.MAP_GAIN_FIRST_EDGE + 2 * k
-        values[sample_edge + 1] = level
-        values[sample_edge + 2] = gain * level + offset
-    record["held"] = held_wave(record["time"], edges[sorted(values)],
-                               [values[n] for n in sorted(values)])
-    return record
+    return conversion_record(benches.MAP_GAIN_FIRST_EDGE, levels,
+                             [gain * level + offset for level in levels])
 
 
 def test_map_gain_reads_the_slope():
@@ -73,34 +77,23 @@ def test_map_gain_needs_the_whole_record():
 
 # ---------------------------------------------------------------- supply rejection
 
-def supply_record(kicks):
+def supply_record(kicks, input_shift=0.0):
     levels = benches.SUPPLY_LEVELS
-    cycles = benches.SUPPLY_FIRST_EDGE + 2 * len(levels) + 2
-    record = clock_record(cycles)
-    edges = rise_times(cycles)
-    values = {}
-    for k, level in enumerate(levels):
-        sample_edge = benches.SUPPLY_FIRST_EDGE + 2 * k
-        values[sample_edge + 1] = level + 0.01        # held input, moved by a large kick
-        values[sample_edge + 2] = 0.1 * level + kicks[k]
-    record["held"] = held_wave(record["time"], edges[sorted(values)],
-                               [values[n] for n in sorted(values)])
-    return record
+    return conversion_record(benches.SUPPLY_FIRST_EDGE, [level + input_shift for level in levels],
+                             [0.1 * level + kick for level, kick in zip(levels, kicks)])
 
 
 def test_supply_rejection_is_the_rms_of_residue_changes_alone():
     quiet = supply_record([0.0] * 8)
     kicks = [3e-3, -3e-3, 3e-3, -3e-3, 0, 0, 0, 0]
     kicked = supply_record(kicks)
-    for name in ("held",):
-        kicked[name] = kicked[name] + 0.0
     figures = benches.FIGURES["supply_rejection"](kicked, quiet)
     assert figures["residue_rms_mv"] == pytest.approx(1e3 * np.sqrt(4 * 9e-6 / 8), rel=1e-6)
 
 
 def test_supply_rejection_ignores_the_held_input():
     quiet = supply_record([0.0] * 8)
-    kicked = supply_record([0.0] * 8)
+    kicked = supply_record([0.0] * 8, input_shift=0.01)
     figures = benches.FIGURES["supply_rejection"](kicked, quiet)
     assert figures["residue_rms_mv"] == pytest.approx(0.0, abs=1e-9)
 
