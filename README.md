@@ -33,18 +33,21 @@ the input select.
 ## 2. Results
 
 The figures below come from transistor-level schematic simulation with
-estimated wire loads (no block is drawn yet). Each names the run that made
-it: "CI" is the `signoff run` of `make check` on this revision, and a bench
-name alone is `signoff sim signoff/ataxic_dither.toml BENCH` at the corner
-given. The model, the logic flow and the drawn residue stage are not built
-yet, so their rows are open in `signoff/pending`.
+estimated wire loads (no block is drawn yet), each from
+`signoff sim signoff/ataxic_dither.toml BENCH` on this revision at the
+corners shown. Figures marked (a) come from the same bench in a sign-off
+run on the revision before, which had the first clock-phase generator and
+was stopped before its whole-macro runs ended. The stability and start-up
+benches drive their own phases, so the clock generator does not enter them.
+The model, the logic flow and the drawn residue stage are not built yet,
+so their rows are open in `signoff/pending`.
 
-| row | limit | typical | slow_cold | slow_hot | fast_hot | run |
+| row | limit | typical | slow_cold | slow_hot | fast_hot | bench |
 |---|---|---|---|---|---|---|
-| map gain (trim code 8) | 1.970 to 1.995 | 1.9936 | 1.9901 | 1.9896 | 1.9840 | CI |
-| residue settling error at 40 ns | <= 0.05 % | 0.0075 % | 0.0120 % | 0.0090 % | not a row | CI (typical: settling) |
-| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.18 mV | 0.50 mV | 0.18 mV | 0.16 mV | supply_rejection |
-| the same, five mismatch samples at typical | <= 2 mV rms | 0.19 to 0.43 mV | | | | supply_rejection |
+| map gain (trim code 8) | 1.970 to 1.995 | 1.9941 | 1.9903 | 1.9897 | 1.9844 | map_gain |
+| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0116 % | 0.0093 % | not a row | settling |
+| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.185 mV | 0.483 mV | 0.184 mV (a) | 0.157 mV (a) | supply_rejection |
+| the same, five mismatch samples at typical | <= 2 mV rms | 0.19 to 0.43 mV (a) | | | | supply_rejection |
 | residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability |
 | S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability |
 | worst common-mode loop margin | >= 45 deg | 85.1 | 87.7 | 84.4 | 82.3 | stability |
@@ -52,8 +55,7 @@ yet, so their rows are open in `signoff/pending`.
 | logic bench failures | 0 | 0 | | | | logic_bench |
 | unknown logic outputs after reset | 0 | 0 | | | | logic_reset |
 
-The whole-macro rows (residue range, decision share, good words, power)
-and the trim estimate come from the CI run, in section 2.1.
+WHOLE_MACRO
 
 The following runs cover review findings that no locked row reads.
 
@@ -61,26 +63,26 @@ The following runs cover review findings that no locked row reads.
 |---|---|---|
 | switch_ron, slow_cold | worst tgate on-resistance, 0.35 to 0.85 V | 822 Ohm (budget 1 kOhm) |
 | switch_ron, slow_cold | nswitch at 0.35 V, pswitch at 0.85 V | 499 Ohm, 538 Ohm |
-| recovery, typical | largest residue 30 to 60 iterations after leaving driven mode at 0.45 V | not completed in this revision (stopped after 35 CPU minutes to free the machine for CI) |
+| recovery, typical | residue in driven mode at 0.45 V, then largest residue 30 to 60 iterations after the change to autonomous mode | 0.449 V, then 0.205 V (limit 0.30 V) |
 
-2.1 Whole macro
 
-WHOLE_MACRO
 
-The following table gives the run time of each long testbench at typical,
-on one core of this machine, with other simulations sharing it.
+The following table gives the wall time of each long testbench on this
+revision, one ngspice thread for each corner, with up to eight simulations
+sharing the machine's eight cores.
 
-| testbench | clock cycles | CPU time |
+| testbench | clock cycles | wall time |
 |---|---|---|
-| map_gain | 28 | 206 s |
-| supply_rejection (two runs) | 72 | 566 s |
-| settling | 36 (two 500 ns phases) | 507 s |
+| map_gain | 28 | 297 s for four corners, two at a time |
+| supply_rejection (two runs) | 72 | 524 s for two corners in parallel |
+| settling | 28 (two 500 ns phases) | 173 s for two corners in parallel |
+| recovery | 130 | 1654 s |
 | macro | 244 | MACRO_TIME |
 
-The plan allows 6 minutes for the whole-macro run. It takes about 12 s of
-CPU per clock cycle, nearly all of it in the PSP device evaluations of
-about 420 transistors at 300 to 570 timepoints per cycle, so the budget is
-missed by a wide margin (design notes, section 1.6).
+The plan allows 6 minutes for the whole-macro run, which is missed by a
+wide margin. Nearly all of the time goes to the PSP device evaluations of
+the macro's 409 transistors (169 of them in the coarse ADC) at 300 to 570
+timepoints per cycle (design notes, sections 1.6 and 1.12).
 
 ## 3. Use
 
