@@ -147,3 +147,14 @@ its ramp widened the spread, and a PMOS capacitor sensed near Vtn narrowed
 it to 1.05 to 1.35 ns. Alone it takes 332 timepoints and 0.47 s per cycle.
 Its non-overlap does not wait for the other phase to fall, so it rests on
 matched delays, with 26 to 48 ps of margin to the 1 to 2 ns window.
+
+1.13 Trim estimate bias (open)
+------------------------------
+
+The first trim run at typical estimated G = 1.9775 from its 16 conversions,
+0.60 % below the one-step gain of 1.9894 measured in the same run (limit
+0.1 %). The same procedure recovers the gain to 0.02 % on ideal maps with
+offsets and a reference error, so the bias comes from what the fit does not
+model in the transistor loop (gain that varies with the level, or a
+decision-dependent reference error). It is not analysed yet, and the row
+stays open in signoff/pending with this figure.
