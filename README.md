@@ -56,18 +56,18 @@ so their rows are open in `signoff/pending`.
 | unknown logic outputs after reset | 0 | 0 | | | | logic_reset |
 
 The whole macro with its logic, 200 iterations from the synchronised
-release (macro bench), gave the following figures. The slow_hot corner and
-the five mismatch samples were still running when this revision was made,
-and the trim estimate misses its limit (signoff/pending).
+release (macro bench), gave the following figures. The five mismatch samples of
+the whole macro were not run on this revision, and the trim estimate
+misses its limit (signoff/pending).
 
-| row | limit | typical | slow_cold | fast_hot | bench |
-|---|---|---|---|---|---|
-| good words in 200 iterations | >= 24 | 24 | 24 | 24 | macro |
-| largest held residue | <= 0.49 V | 0.248 V | 0.247 V | 0.248 V | macro |
-| largest held residue after iteration 20 | <= 0.30 V | 0.248 V | 0.247 V | 0.248 V | macro |
-| share of the rarest decision | >= 15 % | 19.5 % | 24.5 % | 24.0 % | macro |
-| power, all supplies, references and bias | <= 3.3 mW at typical | 1.48 mW | 1.16 mW | 1.80 mW | macro |
-| trim gain estimate against one-step gain | <= 0.1 % | 0.60 % (missed) | | | trim |
+| row | limit | typical | slow_cold | slow_hot | fast_hot | bench |
+|---|---|---|---|---|---|---|
+| good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | macro |
+| largest held residue | <= 0.49 V | 0.248 V | 0.247 V | 0.246 V | 0.248 V | macro |
+| largest held residue after iteration 20 | <= 0.30 V | 0.248 V | 0.247 V | 0.246 V | 0.248 V | macro |
+| share of the rarest decision | >= 15 % | 19.5 % | 24.5 % | 27.5 % | 24.0 % | macro |
+| power, all supplies, references and bias | <= 3.3 mW at typical | 1.48 mW | 1.16 mW | 1.25 mW | 1.80 mW | macro |
+| trim gain estimate against one-step gain | <= 0.1 % | 0.60 % (missed) | | | | trim |
 
 The trim procedure estimated G = 1.9775 from the 16 conversions and chose
 code 7, against a one-step gain of 1.9894 in the same run. Code 8 stays
