@@ -139,11 +139,15 @@ xcn rzn outn     cap_cmim w=21.6u l=21.6u
 .ends ota_miller_sample_hold
 
 * ---------------------------------------------------------------- residue
+* In the idle phase the stage-1 outputs are shorted as well as the outputs.
+* Left open, they kept 1 to 2 % of the last output through the Miller caps,
+* and the summing nodes sampled it through the input pair's capacitance.
 .subckt ota_residue inp inn outp outn vcm phi1 phi1b phi2 phi2b vbp vbp2 vbn1 vbn2 vbnc avdd dvdd vss
 xcore inp  inn  outp  outn x1p x1n ctrl1 ctrl2 vbp vbnc avdd vss ota_core
 xcm1  x1p  x1n  ctrl1 vbn2 vbn1 phi1 phi2 vss ota_cmfb_low
 xcm2  outp outn ctrl2 vcm  vbp2 phi1 phi1b phi2 phi2b dvdd vss ota_cmfb
 xcc   outp outn x1p   x1n  vss ota_miller_residue
+xrst1 x1p  x1n  phi2  phi2b dvdd vss tgate_small
 .ends ota_residue
 
 * ---------------------------------------------------------------- sample and hold
@@ -152,4 +156,5 @@ xcore inp  inn  outp  outn x1p x1n ctrl1 ctrl2 vbp vbnc avdd vss ota_core
 xcm1  x1p  x1n  ctrl1 vbn2 vbn1 phi1 phi2 vss ota_cmfb_low
 xcm2  outp outn ctrl2 vcm  vbp2 phi1 phi1b phi2 phi2b dvdd vss ota_cmfb
 xcc   outp outn x1p   x1n  vss ota_miller_sample_hold
+xrst1 x1p  x1n  phi1  phi1b dvdd vss tgate_small
 .ends ota_sample_hold

@@ -158,3 +158,39 @@ offsets and a reference error, so the bias comes from what the fit does not
 model in the transistor loop (gain that varies with the level, or a
 decision-dependent reference error). It is not analysed yet, and the row
 stays open in signoff/pending with this figure.
+
+1.14 Truncation tolerance in the decks with the logic
+-----------------------------------------------------
+
+The whole-macro, trim and recovery decks ran at trtol = 1, not 20, because
+ngspice lowers trtol to 1 in any circuit with XSPICE devices unless xtrtol
+is set, and the logic enters through d_cosim and its bridges. That alone
+cost about 2.2 times the Newton iterations of trtol = 20 (78,700 against
+35,500 in the first 3 us of the macro at typical, both run with the logic's
+image missing, so that its outputs stood still). xtrtol = 20 now carries
+the configured value into these decks. With it, steps of 2 ns or 5 ns
+across the phase edges ended in NaN and 'timestep too small' at various
+points of the run (reltol 1e-4 and 1e-3, trtol 20 to 200, and with a larger
+rshunt, KLU or trap as well), while a 1 ns largest step ran 8 us through
+without a stop, so these decks hold the step to 1 ns. reltol = 1e-3 was
+tried and rejected: it halved the iterations again but gave a wrong outer
+decision 51 mV inside the threshold in a 200-iteration run. The likely
+cause, not confirmed, is the charge error that a loose current tolerance
+leaves on the comparators' floating 38 fF input nodes.
+
+1.15 Memory of the last output in both OTAs
+-------------------------------------------
+
+In the trim run at typical, the value that the S/H took from the input
+pins was 0.998 of the pin level plus 1.84 % of the value that it had held
+before (fit to the 16 conversions, 7 uV rms left). The residue stage showed
+the same on its first residue, 1.1 % of its own last output. Inside the
+loop both terms add to the map gain, so the one-step gain read 1.994 at
+code 8 while the first step of a conversion carried millivolts of error
+from the conversion before. The cause is the stage-1 outputs of each OTA:
+only the outputs were shorted in the idle phase, so the stage-1 outputs kept
+a state set by the last output through the Miller caps, and the summing
+nodes sampled it through the input pair's capacitance. A small gate across
+the stage-1 outputs in the idle phase (phi1 for the S/H, phi2 for the
+residue stage) removed the S/H term (0.00000 of the last value, 2 uV rms),
+and the map gain at code 8 and typical fell from 1.9941 to 1.9793.
