@@ -148,16 +148,21 @@ it to 1.05 to 1.35 ns. Alone it takes 332 timepoints and 0.47 s per cycle.
 Its non-overlap does not wait for the other phase to fall, so it rests on
 matched delays, with 26 to 48 ps of margin to the 1 to 2 ns window.
 
-1.13 Trim estimate bias (open)
-------------------------------
+1.13 Trim estimate bias
+-----------------------
 
 The first trim run at typical estimated G = 1.9775 from its 16 conversions,
 0.60 % below the one-step gain of 1.9894 measured in the same run (limit
-0.1 %). The same procedure recovers the gain to 0.02 % on ideal maps with
-offsets and a reference error, so the bias comes from what the fit does not
-model in the transistor loop (gain that varies with the level, or a
-decision-dependent reference error). It is not analysed yet, and the row
-stays open in signoff/pending with this figure.
+0.1 %), and a second, with the logic's decks at trtol 20, gave 1.13 %. The
+same procedure recovers the gain to 0.02 % on ideal maps with offsets and a
+reference error. Fitting the held values of the second run showed that the
+first step of each conversion carried millivolts of error that followed the
+value held before it, in both the S/H and the residue stage (section 1.15).
+The fit then reconstructs each level from a first residue that it does not
+model. With the idle-phase fix of section 1.15, the held values of the trim
+run follow x(n+1) = G x(n) - R d(n) to 2 uV rms (G = 1.97933, R = 0.49052
+V), and the estimate is 1.9803 against a one-step gain of 1.9793 (0.048 %),
+with code 8 chosen again.
 
 1.14 Truncation tolerance in the decks with the logic
 -----------------------------------------------------
@@ -192,5 +197,6 @@ only the outputs were shorted in the idle phase, so the stage-1 outputs kept
 a state set by the last output through the Miller caps, and the summing
 nodes sampled it through the input pair's capacitance. A small gate across
 the stage-1 outputs in the idle phase (phi1 for the S/H, phi2 for the
-residue stage) removed the S/H term (0.00000 of the last value, 2 uV rms),
-and the map gain at code 8 and typical fell from 1.9941 to 1.9793.
+residue stage) removed both terms (0.00000 of the last value in each, 2 uV
+rms left in the trim run at typical), and the map gain at code 8 and typical
+fell from 1.9941 to 1.9793.
