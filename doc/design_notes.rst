@@ -172,13 +172,18 @@ ngspice lowers trtol to 1 in any circuit with XSPICE devices unless xtrtol
 is set, and the logic enters through d_cosim and its bridges. That alone
 cost about 2.2 times the Newton iterations of trtol = 20 (78,700 against
 35,500 in the first 3 us of the macro at typical, both run with the logic's
-image missing, so that its outputs stood still). xtrtol = 20 now carries
-the configured value into these decks. With it, steps of 2 ns or 5 ns
-across the phase edges ended in NaN and 'timestep too small' at various
-points of the run (reltol 1e-4 and 1e-3, trtol 20 to 200, and with a larger
-rshunt, KLU or trap as well), while a 1 ns largest step ran 8 us through
-without a stop, so these decks hold the step to 1 ns. reltol = 1e-3 was
-tried and rejected: it halved the iterations again but gave a wrong outer
+image missing, so that its outputs stood still). With xtrtol = 20, steps of
+2 ns or 5 ns across the phase edges ended in NaN and 'timestep too small'
+at various points of the run (reltol 1e-4 and 1e-3, trtol 20 to 200, and
+with a larger rshunt, KLU or trap as well), about 3 ns after a falling clk
+edge, when the comparators fire, or on a rising edge. A 1 ns largest step
+ran the whole 200 iterations at typical, but stopped 3.5 us into the run at
+fast_hot, where xtrtol = 7 and 10 both ran 8 us through. These decks
+therefore take xtrtol = 7, ngspice's own default trtol, and a 1 ns largest
+step. The cause of the NaN was not found. In runs with chgtol = 1e-12,
+which stopped sooner, replacing the MOS gate capacitors or the rppd
+resistors with ideal parts, or the logic with a sel source, did not remove
+it. reltol = 1e-3 was tried and rejected: it halved the iterations again but gave a wrong outer
 decision 51 mV inside the threshold in a 200-iteration run. The likely
 cause, not confirmed, is the charge error that a loose current tolerance
 leaves on the comparators' floating 38 fF input nodes.
