@@ -10,6 +10,10 @@ supply rejection, held residue with a 37 MHz square on avdd
 * level, so the eight first residues meet it at eight phases. The run is
 * repeated without the square and the first held residues are compared.
 
+* trtol 7 (configured 20): at 20 the run without the square stopped on NaN
+* at fast_hot, 3 ns after a falling clk edge (design notes, section 1.14).
+.option trtol=7
+
 .include include/macro_core.sp
 .include include/supply_rejection_stimuli.sp
 
