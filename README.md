@@ -33,47 +33,51 @@ the input select.
 ## 2. Results
 
 The figures below come from transistor-level schematic simulation with
-estimated wire loads (no block is drawn yet), each from
-`signoff sim signoff/ataxic_dither.toml BENCH` on this revision at the
-corners shown. Figures marked (a) come from the same bench in a sign-off
-run on the revision before, which had the first clock-phase generator and
-was stopped before its whole-macro runs ended. The stability and start-up
-benches drive their own phases, so the clock generator does not enter them.
-The model, the logic flow and the drawn residue stage are not built yet,
-so their rows are open in `signoff/pending`.
+estimated wire loads (no block is drawn yet). They were made by one
+sign-off run, `.ci/run` in a fresh clone, which runs `signoff run
+signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
+mismatch samples. That run was of the revision before this one, whose
+supply-rejection deck ran at trtol 20 and stopped on NaN at fast_hot. The
+supply-rejection figures below come from `signoff sim` runs of this
+revision's deck, which runs at trtol 7 (design notes, section 1.14). The
+stability and start-up benches drive their own phases, so the clock
+generator does not enter them. The model, the logic flow and the drawn
+residue stage are not built yet, so their rows are open in
+`signoff/pending`.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | bench |
 |---|---|---|---|---|---|---|
-| map gain (trim code 8) | 1.970 to 1.995 | 1.9941 | 1.9903 | 1.9897 | 1.9844 | map_gain |
-| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0116 % | 0.0093 % | not a row | settling |
-| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.185 mV | 0.483 mV | 0.184 mV (a) | 0.157 mV (a) | supply_rejection |
-| the same, five mismatch samples at typical | <= 2 mV rms | 0.19 to 0.43 mV (a) | | | | supply_rejection |
+| map gain (trim code 8) | 1.970 to 1.995 | 1.9793 | 1.9802 | 1.9779 | 1.9747 | map_gain |
+| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0011 % | 0.0004 % | not a row | settling |
+| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.180 mV | 0.325 mV | 0.163 mV | 0.139 mV | supply_rejection |
+| the same, five mismatch samples at typical | <= 2 mV rms | 0.22 to 0.29 mV | | | | supply_rejection |
 | residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability |
 | S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability |
 | worst common-mode loop margin | >= 45 deg | 85.1 | 87.7 | 84.4 | 82.3 | stability |
-| OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.6 mV | 4.5 mV | 10.0 mV | startup |
+| OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.7 mV | 4.6 mV | 10.0 mV | startup |
 | logic bench failures | 0 | 0 | | | | logic_bench |
 | unknown logic outputs after reset | 0 | 0 | | | | logic_reset |
 
 The whole macro with its logic, 200 iterations from the synchronised
-release (macro bench), gave the following figures. The five mismatch samples of
-the whole macro were not run on this revision, and the trim estimate
-misses its limit (signoff/pending).
+release (macro bench), gave the following figures. The mismatch columns
+give the least and the greatest of the five samples at typical.
 
-| row | limit | typical | slow_cold | slow_hot | fast_hot | bench |
-|---|---|---|---|---|---|---|
-| good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | macro |
-| largest held residue | <= 0.49 V | 0.248 V | 0.247 V | 0.246 V | 0.248 V | macro |
-| largest held residue after iteration 20 | <= 0.30 V | 0.248 V | 0.247 V | 0.246 V | 0.248 V | macro |
-| share of the rarest decision | >= 15 % | 19.5 % | 24.5 % | 27.5 % | 24.0 % | macro |
-| power, all supplies, references and bias | <= 3.3 mW at typical | 1.48 mW | 1.16 mW | 1.25 mW | 1.80 mW | macro |
-| trim gain estimate against one-step gain | <= 0.1 % | 0.60 % (missed) | | | | trim |
+| row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch | bench |
+|---|---|---|---|---|---|---|---|
+| good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | 24 in each | macro |
+| largest held residue | <= 0.49 V | 0.239 V | 0.244 V | 0.245 V | 0.246 V | 0.245 to 0.278 V | macro |
+| largest held residue after iteration 20 | <= 0.30 V | 0.239 V | 0.244 V | 0.245 V | 0.246 V | 0.243 to 0.278 V | macro |
+| share of the rarest decision | >= 15 % | 28.5 % | 27.5 % | 23.5 % | 22.5 % | 17.5 to 27 % | macro |
+| power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.15 mW | 1.24 mW | 1.80 mW | | macro |
+| trim gain estimate against one-step gain | <= 0.1 % | 0.047 % | | | | | trim |
 
-The trim procedure estimated G = 1.9775 from the 16 conversions and chose
-code 7, against a one-step gain of 1.9894 in the same run. Code 8 stays
-committed until the estimate meets its limit.
+The trim procedure estimated G = 1.9803 from the 16 conversions against a
+one-step gain of 1.9793 in the same run, and chose code 8, which is the
+committed code.
 
-The following runs cover review findings that no locked row reads.
+The following runs cover review findings that no locked row reads. They
+were made on the revision before the OTAs' idle-phase reset (design notes,
+section 1.15) and were not repeated on this one.
 
 | run | figure | result |
 |---|---|---|
@@ -81,25 +85,28 @@ The following runs cover review findings that no locked row reads.
 | switch_ron, slow_cold | nswitch at 0.35 V, pswitch at 0.85 V | 499 Ohm, 538 Ohm |
 | recovery, typical | residue in driven mode at 0.45 V, then largest residue 30 to 60 iterations after the change to autonomous mode | 0.449 V, then 0.205 V (limit 0.30 V) |
 
+The following table gives the wall time of each long testbench in that
+sign-off run, one ngspice thread for each corner, with eight simulations
+sharing the machine's eight cores for most of the run. The whole run took
+93 minutes.
 
-
-The following table gives the wall time of each long testbench on this
-revision, one ngspice thread for each corner, with up to eight simulations
-sharing the machine's eight cores.
-
-| testbench | clock cycles | wall time |
+| testbench | clock cycles | wall time for one corner |
 |---|---|---|
-| map_gain | 28 | 297 s for four corners, two at a time |
-| supply_rejection (two runs) | 72 | 524 s for two corners in parallel |
-| settling | 28 (two 500 ns phases) | 173 s for two corners in parallel |
-| recovery | 130 | 1654 s |
-| macro | 244 | 3049 s (typical), 3191 s (slow_cold) |
-| trim | 229 | 3156 s |
+| map_gain | 28 | 194 to 225 s |
+| settling | 28 (two 500 ns phases) | 227 to 243 s |
+| supply_rejection (two runs) | 72 | 589 to 667 s at trtol 20; 766 to 840 s at trtol 7 in the later runs |
+| macro | 244 | 2217 to 2475 s (typical 2475 s) |
+| trim | 229 | 2452 s |
 
-The plan allows 6 minutes for the whole-macro run, which is missed by a
-wide margin. Nearly all of the time goes to the PSP device evaluations of
-the macro's 409 transistors (169 of them in the coarse ADC) at 300 to 570
-timepoints per cycle (design notes, sections 1.6 and 1.12).
+The plan allows 6 minutes for the whole-macro run on one core. A run took
+2,200 to 2,500 s here with eight runs sharing the eight cores, so the
+budget is missed by a factor of six to seven. Nearly all of the time is
+device evaluation: the kit's PSP model takes about 12 us per transistor and
+Newton iteration here (a chain of 200 inverters, 400 transistors, gave 4.8
+ms an iteration), and the macro has 413 transistors (169 of them in the
+coarse ADC). The decks with the logic run at trtol 7 with a 1 ns largest
+step, because looser settings stopped on NaN (design notes, sections 1.6,
+1.12 and 1.14).
 
 ## 3. Use
 
