@@ -186,10 +186,11 @@ resistors with ideal parts, or the logic with a sel source, did not remove
 it. The supply-rejection deck, which has no XSPICE device, stopped the
 same way at fast_hot at trtol 20 with a 1 ns step, 3.1 us into its run
 without the square, and ran through at trtol 7 (0.139 mV rms), so it takes
-trtol 7 as well. reltol = 1e-3 was tried and rejected: it halved the iterations again but gave a wrong outer
-decision 51 mV inside the threshold in a 200-iteration run. The likely
-cause, not confirmed, is the charge error that a loose current tolerance
-leaves on the comparators' floating 38 fF input nodes.
+trtol 7 as well. reltol = 1e-3 was tried and rejected: it halved the
+iterations again but gave a wrong outer decision 51 mV inside the threshold
+in a 200-iteration run. The likely cause, not confirmed, is the charge
+error that a loose current tolerance leaves on the comparators' floating
+38 fF input nodes.
 
 1.15 Memory of the last output in both OTAs
 -------------------------------------------
