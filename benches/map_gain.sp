@@ -35,6 +35,7 @@ rinn inn_source inn 200
 .control
 save clk v(xdut.shp) v(xdut.shn)
 tran 0.5n $&stop_time 0 2n uic
+rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
 set wr_singlescale

@@ -78,6 +78,7 @@ cresn resn 0 40f
 .control
 save phi1 resp resn
 tran 0.1n $&stop_time 0 2n uic
+rusage all
 let residue = v(resp) - v(resn)
 linearize residue phi1
 set wr_singlescale

@@ -41,6 +41,7 @@ rinn inn_source inn 200
 .control
 save clk v(xdut.shp) v(xdut.shn)
 tran 0.5n $&stop_time 0 1n uic
+rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
 set wr_singlescale
@@ -50,6 +51,7 @@ wrdata supply_kicked.dat held clk
 alterparam square_amplitude = 0
 reset
 tran 0.5n $&stop_time 0 1n uic
+rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
 wrdata supply_quiet.dat held clk
