@@ -2,10 +2,11 @@
 # stimuli.py
 # Piecewise-linear sources of the driven testbenches
 # ----------------------------------------------------------------------------
-"""Writes the sel, input and supply-square sources of the driven benches.
+"""Writes the sel, input and supply-square sources of the driven benches,
+and the settled levels that they start from.
 
-``python3 -m ataxic_dither.stimuli`` rewrites benches/include/*_stimuli.sp,
-which are committed. The clock of those benches is
+``python3 -m ataxic_dither.stimuli`` rewrites benches/include/*_stimuli.sp
+and *_start.sp, which are committed. The clock of those benches is
 ``pulse(0 vdd 50n 0.2n 0.2n 49.8n 100n)``, so rising edge n is at
 50 ns + n x 100 ns. sel and the pins change 20 ns into phi2 and stay steady
 through the phi1 that uses them.
@@ -211,6 +212,104 @@ def settling_stimuli():
     return "\n".join(parts) + "\n"
 
 
+# ---------------------------------------------------------------- settled start
+# Levels at the end of phi2 in settled runs of the earlier map-gain bench
+# (28 cycles from zero), read 2 ns before edge 19, where every level had
+# stopped moving. The settling bench takes the same levels. A deck starts
+# from the table of its nearest corner, which its control block selects
+# through start_corner.
+
+START_CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
+
+START_LEVELS = {
+    "typical": {
+        "residue": {"out": 0.60248, "x1": 0.38204, "ctrl1": 0.39378, "ctrl2": 0.61793, "tail": 0.71635, "z": 0.61752},
+        "sample_hold": {"out": 0.60264, "x1": 0.38235, "ctrl1": 0.39388, "ctrl2": 0.61731, "tail": 0.70281, "z": 0.61700},
+        "bias": {"vbp": 0.63173, "vbp2": 0.61546, "vbn1": 0.39477, "vbn2": 0.38327, "vbnc": 0.59159, "vbn_cmp": 0.42610, "vcmi": 0.21100, "iref": 0.38630},
+        "hold_summing": 0.19720,
+    },
+    "slow_cold": {
+        "residue": {"out": 0.59889, "x1": 0.45505, "ctrl1": 0.46811, "ctrl2": 0.45751, "tail": 0.77671, "z": 0.46108},
+        "sample_hold": {"out": 0.59870, "x1": 0.45527, "ctrl1": 0.46824, "ctrl2": 0.45705, "tail": 0.76415, "z": 0.46069},
+        "bias": {"vbp": 0.46494, "vbp2": 0.45848, "vbn1": 0.46959, "vbn2": 0.45656, "vbnc": 0.66531, "vbn_cmp": 0.48151, "vcmi": 0.21502, "iref": 0.44124},
+        "hold_summing": 0.20214,
+    },
+    "slow_hot": {
+        "residue": {"out": 0.59840, "x1": 0.38134, "ctrl1": 0.39533, "ctrl2": 0.47766, "tail": 0.72914, "z": 0.48176},
+        "sample_hold": {"out": 0.59838, "x1": 0.38168, "ctrl1": 0.39552, "ctrl2": 0.47708, "tail": 0.71576, "z": 0.48126},
+        "bias": {"vbp": 0.49673, "vbp2": 0.47896, "vbn1": 0.39710, "vbn2": 0.38323, "vbnc": 0.60572, "vbn_cmp": 0.44644, "vcmi": 0.22428, "iref": 0.40655},
+        "hold_summing": 0.21054,
+    },
+    "fast_hot": {
+        "residue": {"out": 0.60909, "x1": 0.29333, "ctrl1": 0.30585, "ctrl2": 0.80745, "tail": 0.61957, "z": 0.80144},
+        "sample_hold": {"out": 0.61038, "x1": 0.29390, "ctrl1": 0.30595, "ctrl2": 0.80642, "tail": 0.60692, "z": 0.80059},
+        "bias": {"vbp": 0.82795, "vbp2": 0.79934, "vbn1": 0.30625, "vbn2": 0.29476, "vbnc": 0.49866, "vbn_cmp": 0.36518, "vcmi": 0.20352, "iref": 0.32406},
+        "hold_summing": 0.19060,
+    },
+}
+
+def ota_start(levels, bias, path, outputs):
+    """An OTA in phi2: refresh pair b of stage 1 on its references, pair a and
+    the stage-2 pair joined to the sense caps."""
+    out = levels["out"]
+    nodes = [(outputs[0], out), (outputs[1], out)]
+    nodes += [(f"{path}.{name}", levels["x1"]) for name in ("x1p", "x1n", "xcc.rzp", "xcc.rzn")]
+    nodes += [(f"{path}.ctrl1", levels["ctrl1"]), (f"{path}.ctrl2", levels["ctrl2"]),
+              (f"{path}.xcore.tail", levels["tail"]), (f"{path}.xcore.z", levels["z"])]
+
+    low = {"ctrl": levels["ctrl1"], "rap": levels["x1"], "ran": levels["x1"],
+           "rca": levels["ctrl1"], "rbp": bias["vbn2"], "rbn": bias["vbn2"], "rcb": bias["vbn1"]}
+    high = {"ctrl": levels["ctrl2"], "rp": out, "rn": out, "rc": levels["ctrl2"]}
+    nodes += [(f"{path}.xcm1.{name}", low[name]) for name in ("rap", "ran", "rca", "rbp", "rbn", "rcb")]
+    nodes += [(f"{path}.xcm2.{name}", high[name]) for name in ("rp", "rn", "rc")]
+    return nodes
+
+
+def start_nodes(levels, top, names):
+    """(node, level) of the settled phi2 state at one corner."""
+    bias = levels["bias"]
+    sample_hold, residue = f"{top}xsh", f"{top}xres"
+    nodes = [(f"{top}{name}", level) for name, level in bias.items() if name != "iref"]
+    nodes += [("iref", bias["iref"])]
+    nodes += [("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.6)]
+
+    held = levels["sample_hold"]["out"]
+    nodes += ota_start(levels["sample_hold"], bias, f"{sample_hold}.xota", names["sample_hold"])
+    nodes += [(name, held) for name in names["hold"]]
+    nodes += [(f"{sample_hold}.sum{side}", levels["hold_summing"]) for side in "pn"]
+
+    # residue array sampling the S/H output, top plates on vcmi
+    nodes += ota_start(levels["residue"], bias, f"{residue}.xota", names["residue"])
+    for side in "pn":
+        nodes += [(f"{residue}.sum{side}", bias["vcmi"])]
+        nodes += [(f"{residue}.{plate}{side}", held) for plate in ("cs", "cf")]
+        nodes += [(f"{residue}.xcap_{side}.t{bit}", held) for bit in range(4)]
+    return nodes
+
+
+def settled_start(bench, top, names):
+    """.ic lines of the settled phi2 state for each corner.
+
+    top: path of the macro's top level ('xdut.' or ''); names: the deck's
+    names of the S/H outputs, the residue outputs and the hold nodes.
+    """
+    parts = [
+        "* " + "-" * 76,
+        f"* {bench}_start.sp",
+        f"* Settled initial levels of the {bench.replace('_', '-')} benches",
+        "* " + "-" * 76,
+        "",
+        "* Generated by python3 -m ataxic_dither.stimuli; do not edit.",
+        ".param start_corner = 0",
+    ]
+    for index, corner in enumerate(START_CORNERS):
+        keyword = ".if" if index == 0 else ".elseif"
+        parts += ["", f"* {corner.replace('_', ' ')}", f"{keyword} (start_corner == {index})"]
+        parts += [f".ic v({node}) = {level:.5f}" for node, level in start_nodes(START_LEVELS[corner], top, names)]
+    parts.append(".endif")
+    return "\n".join(parts) + "\n"
+
+
 def trim_stimuli():
     """Pins of the trim bench: one level for each 12-iteration conversion."""
     steps = [(0.0, benches.TRIM_LEVELS[0])]
@@ -245,6 +344,14 @@ OUTPUTS = {
         lambda: driven_stimuli("map_gain", benches.MAP_GAIN_FIRST_EDGE, benches.MAP_GAIN_LEVELS, False),
     "benches/include/supply_rejection_stimuli.sp":
         lambda: driven_stimuli("supply_rejection", benches.SUPPLY_FIRST_EDGE, benches.SUPPLY_LEVELS, True),
+    "benches/include/macro_start.sp":
+        lambda: settled_start("macro", "xdut.", {"sample_hold": ("xdut.shp", "xdut.shn"),
+                                                 "residue": ("xdut.resp", "xdut.resn"),
+                                                 "hold": ("xdut.holdp", "xdut.holdn")}),
+    "benches/include/settling_start.sp":
+        lambda: settled_start("settling", "", {"sample_hold": ("shp_load", "shn_load"),
+                                               "residue": ("resp", "resn"),
+                                               "hold": ("holdp", "holdn")}),
 }
 
 

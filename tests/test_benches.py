@@ -3,6 +3,10 @@
 # Known-answer tests of each testbench's figures
 # ----------------------------------------------------------------------------
 
+import glob
+import re
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -297,3 +301,73 @@ def test_recovery_needs_one_mode_change():
     record["mode"] = np.zeros_like(record["mode"])
     with pytest.raises(MeasureError):
         benches.recovery(record)
+
+
+# ---------------------------------------------------------------- settled start
+
+KIT_CELLS = {"cap_cmim": {"ports": ["plus", "minus"], "lines": [["r1", "plus", "1"], ["c1", "1", "minus"]]}}
+
+
+def spice_lines(path):
+    """Lines of a netlist with continuations joined, lower case, no comments."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    return lines
+
+
+def netlist_scopes(top_files):
+    """Ports and element lines of every subcircuit, and the deck's top level."""
+    scopes = dict(KIT_CELLS)
+    top = {"ports": [], "lines": []}
+    for path in sorted(glob.glob("circuits/*.sp")) + list(top_files):
+        current = top if path in top_files else None
+        for line in spice_lines(path):
+            fields = line.split()
+            if fields[0] == ".subckt":
+                current = {"ports": [f for f in fields[2:] if "=" not in f], "lines": []}
+                scopes[fields[1]] = current
+            elif fields[0] == ".ends":
+                current = top if path in top_files else None
+            elif current is not None and not fields[0].startswith("."):
+                current["lines"].append([f for f in fields if "=" not in f])
+    return scopes, top
+
+
+def resolve(scopes, top, node):
+    """Fails unless node names an own net of the scope its path reaches."""
+    *path, name = node.split(".")
+    scope = top
+    for instance in path:
+        lines = [fields for fields in scope["lines"] if fields[0] == instance]
+        assert len(lines) == 1, f"{node}: no instance {instance}"
+        scope = scopes[lines[0][-1]]
+    if path:
+        assert name not in scope["ports"], f"{node} is a port, named by the level above"
+    assert any(name in fields[1:] for fields in scope["lines"]), f"{node}: no net {name}"
+
+
+@pytest.mark.parametrize("include, top_files", [
+    ("benches/include/macro_start.sp", ("benches/include/macro_core.sp", "benches/map_gain.sp")),
+    ("benches/include/settling_start.sp", ("benches/settling.sp",)),
+])
+def test_settled_start_names_real_nets(include, top_files):
+    scopes, top = netlist_scopes(top_files)
+    nodes = re.findall(r"^\.ic v\(([^)]+)\)", stimuli.OUTPUTS[include](), re.M)
+    assert nodes
+    for node in nodes:
+        resolve(scopes, top, node)
+
+
+def test_settled_start_covers_every_corner():
+    with open("signoff/ataxic_dither.limits.toml", "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    assert sorted(stimuli.START_CORNERS) == sorted(corners)
+    assert sorted(stimuli.START_LEVELS) == sorted(corners)
