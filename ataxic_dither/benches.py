@@ -22,10 +22,10 @@ MACRO_FIRST_EDGE = 34          # rising edge 35, the first after the 2 + 32 edge
 LOGIC_SETTLE = 40e-9           # logic outputs read this long after their edge
 
 MAP_GAIN_LEVELS = (-0.09, -0.03, 0.03, 0.09)
-MAP_GAIN_FIRST_EDGE = 20       # edge of the first conversion's input sample
+MAP_GAIN_FIRST_EDGE = 1        # edge of the first conversion's input sample
 
 SUPPLY_LEVELS = (-0.22, -0.17, -0.09, -0.03, 0.03, 0.09, 0.17, 0.22)
-SUPPLY_FIRST_EDGE = 20
+SUPPLY_FIRST_EDGE = 1
 
 RECOVERY_WINDOW = 30
 
@@ -36,7 +36,7 @@ TRIM_STEP = -0.00485           # gain per trim code, from the cap array's unit s
 TRIM_CODE_FILE = "benches/trim_code.sp"
 ONE_STEP_LEVEL = 0.09          # middle-branch levels for the one-step reference
 
-SETTLING_FIRST_EDGE = 20
+SETTLING_FIRST_EDGE = 1
 SETTLING_STRETCH = 500e-9      # stretched phi1, long enough to settle fully
 SETTLING_INPUT = 0.1261        # times G, a residue of 0.25 V
 SETTLING_STEP = 0.5            # the residue moves from -0.25 V to +0.25 V and back

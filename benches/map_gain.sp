@@ -4,14 +4,15 @@ map gain, one-step slope in the middle branch at the committed trim code
 * One-step map gain at the committed trim code
 * ----------------------------------------------------------------------------
 
-* Four two-iteration conversions in driven mode, after 20 cycles of
-* settling. sel samples each level in the cycle of edges 20, 22, 24 and 26,
-* and the S/H holds the input and then the first residue. The gain is the
-* slope of held residue against held input, both read at the S/H output,
-* so the S/H's own gain is included.
+* Four two-iteration conversions in driven mode, one cycle after a start
+* from the settled levels. sel samples each level in the cycle of edges 1,
+* 3, 5 and 7, and the S/H holds the input and then the first residue. The
+* gain is the slope of held residue against held input, both read at the
+* S/H output, so the S/H's own gain is included.
 
 .include include/macro_core.sp
 .include include/map_gain_stimuli.sp
+.include include/macro_start.sp
 
 * ---------------------------------------------------------------- supplies
 vavdd avdd_source 0 {vdd}
@@ -30,11 +31,26 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
-* The run starts from zero node voltages with the supplies on (uic), like a
-* power-up, because the latches have no single operating point.
+* The latches have no operating point of their own. With the bias, the
+* references and the OTAs held at the settled levels of the nearest corner
+* (.ic), gmin stepping finds one, and the run starts from it.
+.csparam start_supply = {vdd}
 .control
+if $temp < -10
+  alterparam start_corner = 1
+  reset
+end
+if $temp > 75
+  if start_supply < 1.2
+    alterparam start_corner = 2
+  else
+    alterparam start_corner = 3
+  end
+  reset
+end
+
 save clk v(xdut.shp) v(xdut.shn)
-tran 0.5n $&stop_time 0 2n uic
+tran 0.5n $&stop_time 0 2n
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk

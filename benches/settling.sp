@@ -15,6 +15,7 @@ settling of the residue stage after a 0.5 V differential step
 .include ../circuits/sample_hold.sp
 .include ../circuits/residue_stage.sp
 .include include/settling_stimuli.sp
+.include include/settling_start.sp
 
 * ---------------------------------------------------------------- supplies
 vavdd avdd_source 0 {vdd}
@@ -73,11 +74,26 @@ cresp resp 0 40f
 cresn resn 0 40f
 
 * ---------------------------------------------------------------- analysis
-* The run starts from zero node voltages with the supplies on (uic), like a
-* power-up, because the latches have no single operating point.
+* The latches have no operating point of their own. With the bias, the
+* references and the OTAs held at the settled levels of the nearest corner
+* (.ic), gmin stepping finds one, and the run starts from it.
+.csparam start_supply = {vdd}
 .control
+if $temp < -10
+  alterparam start_corner = 1
+  reset
+end
+if $temp > 75
+  if start_supply < 1.2
+    alterparam start_corner = 2
+  else
+    alterparam start_corner = 3
+  end
+  reset
+end
+
 save phi1 resp resn
-tran 0.1n $&stop_time 0 2n uic
+tran 0.1n $&stop_time 0 2n
 rusage all
 let residue = v(resp) - v(resn)
 linearize residue phi1

@@ -16,6 +16,7 @@ supply rejection, held residue with a 37 MHz square on avdd
 
 .include include/macro_core.sp
 .include include/supply_rejection_stimuli.sp
+.include include/macro_start.sp
 
 .param square_amplitude = 0.1
 
@@ -36,11 +37,26 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
-* The run starts from zero node voltages with the supplies on (uic), like a
-* power-up, because the latches have no single operating point.
+* The latches have no operating point of their own. With the bias, the
+* references and the OTAs held at the settled levels of the nearest corner
+* (.ic), gmin stepping finds one, and each run starts from it.
+.csparam start_supply = {vdd}
 .control
+if $temp < -10
+  alterparam start_corner = 1
+  reset
+end
+if $temp > 75
+  if start_supply < 1.2
+    alterparam start_corner = 2
+  else
+    alterparam start_corner = 3
+  end
+  reset
+end
+
 save clk v(xdut.shp) v(xdut.shn)
-tran 0.5n $&stop_time 0 1n uic
+tran 0.5n $&stop_time 0 1n
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
@@ -50,7 +66,7 @@ wrdata supply_kicked.dat held clk
 
 alterparam square_amplitude = 0
 reset
-tran 0.5n $&stop_time 0 1n uic
+tran 0.5n $&stop_time 0 1n
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk

@@ -74,7 +74,8 @@ def test_map_gain_is_not_read_one_cycle_off():
 
 def test_map_gain_needs_the_whole_record():
     record = map_gain_record(1.9825)
-    cut = record["time"] < 0.9 * record["time"][-1]
+    last_edge = stimuli.rise(benches.MAP_GAIN_FIRST_EDGE + 2 * len(benches.MAP_GAIN_LEVELS))
+    cut = record["time"] < last_edge - 1e-9
     with pytest.raises(MeasureError):
         benches.map_gain({name: values[cut] for name, values in record.items()})
 
