@@ -248,24 +248,26 @@ START_LEVELS = {
     },
 }
 
-def ota_start(levels, bias, path, outputs):
+def ota_start(levels, bias, path):
     """An OTA in phi2: refresh pair b of stage 1 on its references, pair a and
-    the stage-2 pair joined to the sense caps."""
-    out = levels["out"]
-    nodes = [(outputs[0], out), (outputs[1], out)]
-    nodes += [(f"{path}.{name}", levels["x1"]) for name in ("x1p", "x1n", "xcc.rzp", "xcc.rzn")]
+    the stage-2 pair joined to the sense caps.
+
+    The outputs, and the refresh plates that phi2 joins to them, are left
+    free. Held as well, they kept the operating point from converging at
+    slow_hot, and left free they settle within 3 mV of their levels.
+    """
+    nodes = [(f"{path}.{name}", levels["x1"]) for name in ("x1p", "x1n", "xcc.rzp", "xcc.rzn")]
     nodes += [(f"{path}.ctrl1", levels["ctrl1"]), (f"{path}.ctrl2", levels["ctrl2"]),
               (f"{path}.xcore.tail", levels["tail"]), (f"{path}.xcore.z", levels["z"])]
 
-    low = {"ctrl": levels["ctrl1"], "rap": levels["x1"], "ran": levels["x1"],
-           "rca": levels["ctrl1"], "rbp": bias["vbn2"], "rbn": bias["vbn2"], "rcb": bias["vbn1"]}
-    high = {"ctrl": levels["ctrl2"], "rp": out, "rn": out, "rc": levels["ctrl2"]}
-    nodes += [(f"{path}.xcm1.{name}", low[name]) for name in ("rap", "ran", "rca", "rbp", "rbn", "rcb")]
-    nodes += [(f"{path}.xcm2.{name}", high[name]) for name in ("rp", "rn", "rc")]
+    low = {"rap": levels["x1"], "ran": levels["x1"], "rca": levels["ctrl1"],
+           "rbp": bias["vbn2"], "rbn": bias["vbn2"], "rcb": bias["vbn1"]}
+    nodes += [(f"{path}.xcm1.{name}", level) for name, level in low.items()]
+    nodes += [(f"{path}.xcm2.rc", levels["ctrl2"])]
     return nodes
 
 
-def start_nodes(levels, top, names):
+def start_nodes(levels, top):
     """(node, level) of the settled phi2 state at one corner."""
     bias = levels["bias"]
     sample_hold, residue = f"{top}xsh", f"{top}xres"
@@ -274,12 +276,11 @@ def start_nodes(levels, top, names):
     nodes += [("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.6)]
 
     held = levels["sample_hold"]["out"]
-    nodes += ota_start(levels["sample_hold"], bias, f"{sample_hold}.xota", names["sample_hold"])
-    nodes += [(name, held) for name in names["hold"]]
+    nodes += ota_start(levels["sample_hold"], bias, f"{sample_hold}.xota")
     nodes += [(f"{sample_hold}.sum{side}", levels["hold_summing"]) for side in "pn"]
 
     # residue array sampling the S/H output, top plates on vcmi
-    nodes += ota_start(levels["residue"], bias, f"{residue}.xota", names["residue"])
+    nodes += ota_start(levels["residue"], bias, f"{residue}.xota")
     for side in "pn":
         nodes += [(f"{residue}.sum{side}", bias["vcmi"])]
         nodes += [(f"{residue}.{plate}{side}", held) for plate in ("cs", "cf")]
@@ -287,11 +288,10 @@ def start_nodes(levels, top, names):
     return nodes
 
 
-def settled_start(bench, top, names):
+def settled_start(bench, top):
     """.ic lines of the settled phi2 state for each corner.
 
-    top: path of the macro's top level ('xdut.' or ''); names: the deck's
-    names of the S/H outputs, the residue outputs and the hold nodes.
+    top: path of the macro's top level in the deck, 'xdut.' or ''.
     """
     parts = [
         "* " + "-" * 76,
@@ -305,7 +305,7 @@ def settled_start(bench, top, names):
     for index, corner in enumerate(START_CORNERS):
         keyword = ".if" if index == 0 else ".elseif"
         parts += ["", f"* {corner.replace('_', ' ')}", f"{keyword} (start_corner == {index})"]
-        parts += [f".ic v({node}) = {level:.5f}" for node, level in start_nodes(START_LEVELS[corner], top, names)]
+        parts += [f".ic v({node}) = {level:.5f}" for node, level in start_nodes(START_LEVELS[corner], top)]
     parts.append(".endif")
     return "\n".join(parts) + "\n"
 
@@ -344,14 +344,8 @@ OUTPUTS = {
         lambda: driven_stimuli("map_gain", benches.MAP_GAIN_FIRST_EDGE, benches.MAP_GAIN_LEVELS, False),
     "benches/include/supply_rejection_stimuli.sp":
         lambda: driven_stimuli("supply_rejection", benches.SUPPLY_FIRST_EDGE, benches.SUPPLY_LEVELS, True),
-    "benches/include/macro_start.sp":
-        lambda: settled_start("macro", "xdut.", {"sample_hold": ("xdut.shp", "xdut.shn"),
-                                                 "residue": ("xdut.resp", "xdut.resn"),
-                                                 "hold": ("xdut.holdp", "xdut.holdn")}),
-    "benches/include/settling_start.sp":
-        lambda: settled_start("settling", "", {"sample_hold": ("shp_load", "shn_load"),
-                                               "residue": ("resp", "resn"),
-                                               "hold": ("holdp", "holdn")}),
+    "benches/include/macro_start.sp": lambda: settled_start("macro", "xdut."),
+    "benches/include/settling_start.sp": lambda: settled_start("settling", ""),
 }
 
 
