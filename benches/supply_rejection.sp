@@ -37,11 +37,14 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
-* The latches have no operating point of their own. With the bias, the
-* references and the OTAs held at the settled levels of the nearest corner
-* (.ic), gmin stepping finds one, and each run starts from it.
+* The latches have no operating point of their own, so the bias, the
+* references and the OTAs' inner nodes are held at the settled levels of
+* the nearest corner (.ic) while ngspice finds one. Each run starts from it
+* and not from zero, which saves the 20 cycles that the common-mode loops
+* took to settle.
 .csparam start_supply = {vdd}
 .control
+* levels of the nearest corner
 if $temp < -10
   alterparam start_corner = 1
   reset
