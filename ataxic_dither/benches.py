@@ -25,7 +25,7 @@ MAP_GAIN_LEVELS = (-0.09, -0.03, 0.03, 0.09)
 MAP_GAIN_FIRST_EDGE = 1        # edge of the first conversion's input sample
 
 SUPPLY_LEVELS = (-0.22, -0.17, -0.09, -0.03, 0.03, 0.09, 0.17, 0.22)
-SUPPLY_FIRST_EDGE = 1
+SUPPLY_FIRST_EDGE = 4
 
 RECOVERY_WINDOW = 30
 

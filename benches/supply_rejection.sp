@@ -9,6 +9,9 @@ supply rejection, held residue with a 37 MHz square on avdd
 * avdd and moves a further eighth of its period against the clock at each
 * level, so the eight first residues meet it at eight phases. The run is
 * repeated without the square and the first held residues are compared.
+* The square runs from the start, and the first level is sampled at edge
+* 4. After one cycle the common-mode loops had not yet reached their state
+* under the square, and the first residue at fast_hot moved by 0.28 mV.
 
 * trtol 7 (configured 20): at 20 the run without the square stopped on NaN
 * at fast_hot, 3 ns after a falling clk edge (design notes, section 1.14).
