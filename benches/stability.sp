@@ -158,6 +158,17 @@ rsdcp ssp vcmi 10meg
 rsdcn ssn vcmi 10meg
 
 * ---------------------------------------------------------------- wiring
+* OTA wire estimates, placed on the core's own output side of each break.
+* The residue OTA keeps them here, although its stage is drawn, because
+* this bench builds the loops from ota_core and not from the extraction.
+crx1p rx1p 0 10f
+crx1n rx1n 0 10f
+crop0 rop0 0 20f
+cron0 ron0 0 20f
+csx1p sx1p 0 10f
+csx1n sx1n 0 10f
+csop0 sop0 0 20f
+cson0 son0 0 20f
 crsp rsp 0 0.1p
 crsn rsn 0 0.1p
 crop routp 0 50f

@@ -52,13 +52,6 @@ xm5r sz   x1p   vss  vss  sg13_lv_nmos w=5u  l=0.5u ng=2  as=1.7p  ad=0.95p ps=1
 xm6r sz   x1n   vss  vss  sg13_lv_nmos w=5u  l=0.5u ng=2  as=1.7p  ad=0.95p ps=11.4u pd=5.76u
 xmzc z    vbnc  sz   vss  sg13_lv_nmos w=10u l=0.5u ng=4  as=2.65p ad=1.9p  ps=17.1u pd=11.5u
 xmz  z    z     avdd avdd sg13_lv_pmos w=16u l=1u   ng=4  as=4.24p ad=3.04p ps=26.1u pd=17.5u
-
-* ---------------------------------------------------------------- wiring
-cw1 tail vss 10f
-cw2 x1p  vss 10f
-cw3 x1n  vss 10f
-cw4 outp vss 20f
-cw5 outn vss 20f
 .ends ota_core
 
 * ---------------------------------------------------------------- cmfb
@@ -157,4 +150,12 @@ xcm1  x1p  x1n  ctrl1 vbn2 vbn1 phi1 phi2 vss ota_cmfb_low
 xcm2  outp outn ctrl2 vcm  vbp2 phi1 phi1b phi2 phi2b dvdd vss ota_cmfb
 xcc   outp outn x1p   x1n  vss ota_miller_sample_hold
 xrst1 x1p  x1n  phi1  phi1b dvdd vss tgate_small
+
+* ---------------------------------------------------------------- wire loads
+* Estimates until the S/H is drawn. The tail node is internal to ota_core
+* and its 10 fF is left out, beside the tail device's own junctions.
+cw_x1p  x1p  vss 10f
+cw_x1n  x1n  vss 10f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
 .ends ota_sample_hold

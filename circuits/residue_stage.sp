@@ -65,15 +65,4 @@ xinv2p trim2b trim2 dvdd dvdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2
 xinv3n trim3b trim3 vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinv3p trim3b trim3 dvdd dvdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---------------------------------------------------------------- wire loads
-* Estimates for a common-centroid array about 80 x 60 um.
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_csp  csp  vss 15f
-cw_csn  csn  vss 15f
-cw_cfp  cfp  vss 15f
-cw_cfn  cfn  vss 15f
-cw_outp outp vss 30f
-cw_outn outn vss 30f
-
 .ends residue_stage
