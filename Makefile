@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check macro review-runs clean
+.PHONY: all build layout test signoff check macro review-runs clean
 
 all: build
 
@@ -15,7 +15,25 @@ include rtl/logic.mk
 
 # ---------------------------------------------------------------- build
 
-build: logic
+build: logic layout
+
+# ---------------------------------------------------------------- layout
+# Magic draws the residue stage from the kit's generators; KLayout then adds
+# the rppd EXTBlock layer that Magic's GDS lacks.
+MAGICRC      ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY   ?= $(or $(PYTHON_EXE),$(PYTHON))
+LAYOUT_FILES := layout/residue_stage.tcl layout/extblock.py
+
+layout: build/layout/residue_stage.gds
+
+build/layout/residue_stage.gds: $(LAYOUT_FILES)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && LAYOUT_DIR=$$PWD magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/residue_stage.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
+	$(KLAYOUT_PY) layout/extblock.py $@
 
 # ---------------------------------------------------------------- tests
 
