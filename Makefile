@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout test signoff check macro review-runs clean
+.PHONY: all build layout layout-picture test signoff check macro review-runs clean
 
 all: build
 
@@ -34,6 +34,10 @@ build/layout/residue_stage.gds: $(LAYOUT_FILES)
 	    || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "layout: no GDS written"; exit 1; }
 	$(KLAYOUT_PY) layout/extblock.py $@
+
+# The plot in doc/ is committed; remake it after a layout change.
+layout-picture: build/layout/residue_stage.gds
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=doc/residue_stage_layout.png
 
 # ---------------------------------------------------------------- tests
 
