@@ -450,6 +450,46 @@ proc nets_of {items which} {
     return $nets
 }
 
+# The two sides of a differential net (sump and sumn, say) would couple
+# strongly on neighbouring rails and trunks. Positive sides go first,
+# negative sides last, with the other nets or a free track between.
+set all_nets {}
+foreach r $rows {
+    foreach which {5 6} {set all_nets [concat $all_nets [nets_of [lindex $r 1] $which]]}
+}
+set all_nets [lsort -unique $all_nets]
+
+proc side {net} {
+    global all_nets
+    if {[regexp {^(.*)p$} $net -> stem] && [lsearch $all_nets ${stem}n] >= 0} {return 0}
+    if {[regexp {^(.*)n$} $net -> stem] && [lsearch $all_nets ${stem}p] >= 0} {return 2}
+    return 1
+}
+
+proc apart {nets} {
+    set groups {{} {} {}}
+    foreach net $nets {
+        set k [side $net]
+        lset groups $k [concat [lindex $groups $k] [list $net]]
+    }
+    lassign $groups positive other negative
+    if {$other eq "" && $positive ne "" && $negative ne ""} {set other [list ""]}
+    set result {}
+    foreach net [concat $positive $other $negative] {
+        if {[lsearch $::shielded $net] >= 0} {
+            if {[lindex $result end] ne "vss"} {lappend result vss}
+            lappend result $net vss
+        } elseif {$net ne "vss" || [lindex $result end] ne "vss"} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+# The summing nodes see every neighbour's charge as gain error, so their
+# rails run between vss rails and their trunks stand apart, first in line.
+set shielded {sump sumn}
+
 set count [llength $rows]
 set widest 0.0
 for {set r 0} {$r < $count} {incr r} {
@@ -478,13 +518,15 @@ for {set c 0} {$c <= $count} {incr c} {
         if {[lindex $above 0] eq "cap"} {set upper_margin 1.2}
     }
     set y [expr {$y + $margin}]
-    foreach net $lower {
+    foreach net [apart $lower] {
+        if {$net eq ""} {set y [expr {$y + $rail_pitch}]; continue}
         set rail($c,up,$net) $y
         lappend rails_of($net) [list $c $y]
         set y [expr {$y + $rail_pitch}]
     }
     set y [expr {$y + $half_gap}]
-    foreach net $upper {
+    foreach net [apart $upper] {
+        if {$net eq ""} {set y [expr {$y + $rail_pitch}]; continue}
         set rail($c,down,$net) $y
         lappend rails_of($net) [list $c $y]
         set y [expr {$y + $rail_pitch}]
@@ -567,8 +609,9 @@ for {set r 0} {$r < $count} {incr r} {
 set ports {shp shn outp outn vrefp vrefn vcm vcmi up upb mid midb dn dnb
            phi1 phi1b phi2 phi2b phi2e trim0 trim1 trim2 trim3
            vbp vbp2 vbn1 vbn2 vbnc avdd dvdd vss}
-set trunked {}
-foreach net [lsort [array names rails_of]] {
+set trunked {sump "" "" "" sumn "" "" ""}
+foreach net [apart [lsort [array names rails_of]]] {
+    if {$net eq "" || [lsearch $trunked $net] >= 0} continue
     if {[llength $rails_of($net)] > 1 || [lsearch $ports $net] >= 0} {lappend trunked $net}
 }
 set column 0
@@ -577,6 +620,18 @@ foreach net $trunked {
     incr column
 }
 
+foreach key [array names rail] {
+    lassign [split $key ,] c half net
+    set ry $rail($key)
+    if {![info exists reach($net,$c)]} {set reach($net,$c) {1e9 -1e9}}
+    foreach guarded $shielded {
+        if {$net eq "vss" && [info exists reach($guarded,$c)]} {
+            lassign $reach($net,$c) a b
+            lassign $reach($guarded,$c) ga gb
+            set reach($net,$c) [list [expr {min($a, $ga)}] [expr {max($b, $gb)}]]
+        }
+    }
+}
 foreach key [array names rail] {
     lassign [split $key ,] c half net
     set ry $rail($key)
@@ -590,6 +645,7 @@ foreach key [array names rail] {
 }
 
 foreach net $trunked {
+    if {$net eq ""} continue
     set low 1e9
     set high -1e9
     foreach entry $rails_of($net) {
