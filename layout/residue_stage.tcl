@@ -253,113 +253,10 @@ proc abba {type w l nf a b dummy} {
 #  Placement, bottom row first
 # ============================================================================
 
-# ---------------------------------------------------------------- small nmos
-# CMFB refresh switches (stage 1), summing-node and reference switches,
-# trim inverters, NMOS halves of the small gates.
-foreach {d g s} {ms_rap phi1 vbn2  ms_ran phi1 vbn2  ms_rca phi1 vbn1
-                 ms_rap phi2 x1p   ms_ran phi2 x1n   ms_rca phi2 ctrl1
-                 ms_rbp phi2 vbn2  ms_rbn phi2 vbn2  ms_rcb phi2 vbn1
-                 ms_rbp phi1 x1p   ms_rbn phi1 x1n   ms_rcb phi1 ctrl1} {
-    mos nmos 1 0.3 1 $d $g $s vss
-}
-mos nmos 5 0.3 1 sump phi2e vcmi vss
-mos nmos 5 0.3 1 sumn phi2e vcmi vss
-mos nmos 5 0.3 1 csn up vrefn vss
-mos nmos 5 0.3 1 csp dn vrefn vss
-foreach k {0 1 2 3} {mos nmos 0.5 0.13 1 trim${k}b trim$k vss vss}
-end_row
-
-foreach {a b en} {mc_rp vcm phi1  mc_rn vcm phi1  mc_rc vbp2 phi1
-                  mc_rp outp phi2 mc_rn outn phi2 mc_rc ctrl2 phi2
-                  x1p x1n phi2} {
-    mos nmos 1 0.3 1 $a $en $b vss
-}
-foreach side {p n} {
-    foreach k {0 1 2 3} {
-        mos nmos 1 0.3 1 t${k}$side trim$k cf$side vss
-        mos nmos 1 0.3 1 t${k}$side trim${k}b vcm vss
-    }
-}
-end_row
-
-# ---------------------------------------------------------------- switch nmos
-foreach {a b en} {shp csp phi2  shp cfp phi2  cfp outp phi1  csp vcm mid
-                  outp outn phi2
-                  csn vcm mid   cfn outn phi1  shn cfn phi2  shn csn phi2} {
-    mos nmos 8 0.3 2 $a $en $b vss
-}
-end_row
-
-# ---------------------------------------------------------------- OTA nmos
-# stage-1 loads and cascodes, driver copy, its cascode
-abba nmos 2.5 0.5 2 {s1p ctrl1 vss vss} {s1n ctrl1 vss vss} {vss vss vss vss}
-abba nmos 2.5 0.5 2 {x1p vbnc s1p vss} {x1n vbnc s1n vss} {vss vss vss vss}
-abba nmos 2.5 0.5 1 {sz x1p vss vss} {sz x1n vss vss} {vss vss vss vss}
-mos nmos 2.5 0.5 4 z vbnc sz vss
-end_row
-
-# stage-2 drivers
-abba nmos 2.5 0.5 10 {s2p x1p vss vss} {s2n x1n vss vss} {vss vss vss vss}
-end_row
-
-# stage-2 cascodes
-abba nmos 2.5 0.5 10 {outp vbnc s2p vss} {outn vbnc s2n vss} {vss vss vss vss}
-end_row
-
-# ---------------------------------------------------------------- OTA pmos
-# stage-2 loads, mirror half and ctrl2 half, and the mirror diode
-abba pmos 4 1 5 {outp z avdd avdd} {outn z avdd avdd} {avdd avdd avdd avdd}
-mos pmos 4 1 4 z z avdd avdd
-abba pmos 4 1 5 {outp ctrl2 avdd avdd} {outn ctrl2 avdd avdd} {avdd avdd avdd avdd}
-end_row
-
-# Input pair in its own well at the tail, between the two halves of the tail
-# device. The OTA's non-inverting input is sumn.
-mos pmos 5 2 8 tail vbp avdd avdd
-abba pmos 10 1 2 {x1p sumn tail tail} {x1n sump tail tail} {tail tail tail tail}
-mos pmos 5 2 8 tail vbp avdd avdd
-end_row
-
-# ---------------------------------------------------------------- switch pmos
-foreach {a b en} {shp csp phi2b  shp cfp phi2b  cfp outp phi1b  csp vcm midb
-                  outp outn phi2b
-                  csn vcm midb   cfn outn phi1b  shn cfn phi2b  shn csn phi2b} {
-    mos pmos 8 0.3 4 $a $en $b dvdd
-}
-mos pmos 8 0.3 2 csp upb vrefp dvdd
-mos pmos 8 0.3 2 csn dnb vrefp dvdd
-end_row
-
-foreach {a b en} {mc_rp vcm phi1b  mc_rn vcm phi1b  mc_rc vbp2 phi1b
-                  mc_rp outp phi2b mc_rn outn phi2b mc_rc ctrl2 phi2b
-                  x1p x1n phi2b} {
-    mos pmos 2 0.3 1 $a $en $b dvdd
-}
-foreach side {p n} {
-    foreach k {0 1 2 3} {
-        mos pmos 2 0.3 1 t${k}$side trim${k}b cf$side dvdd
-        mos pmos 2 0.3 1 t${k}$side trim$k vcm dvdd
-    }
-}
-foreach k {0 1 2 3} {mos pmos 1 0.13 1 trim${k}b trim$k dvdd dvdd}
-end_row
-
-# ---------------------------------------------------------------- compensation and CMFB caps
-resistor 1 8 rzp x1p vss
-cap 17 17 rzp outp
-cap 5.8 5.8 ctrl1 x1p
-cap 5.8 5.8 ms_rap ms_rca
-cap 5.8 5.8 ms_rbp ms_rcb
-cap 5.8 5.8 ctrl2 outp
-cap 8.2 8.2 mc_rp mc_rc
-cap 8.2 8.2 mc_rn mc_rc
-cap 5.8 5.8 ctrl2 outn
-cap 5.8 5.8 ms_rbn ms_rcb
-cap 5.8 5.8 ms_ran ms_rca
-cap 5.8 5.8 ctrl1 x1n
-cap 17 17 rzn outn
-resistor 1 8 rzn x1n vss
-end_row cap
+# Rows run from the capacitor array at the bottom, through the switches and
+# the OTA, to its compensation and CMFB capacitors at the top, so that the
+# summing nodes, trim nodes, CMFB controls and stage-1 outputs each stay
+# within a few rows.
 
 # ---------------------------------------------------------------- capacitor array
 # Cs, Cf and trim units of both sides about one centroid. The 10 um units
@@ -398,7 +295,6 @@ proc trim_row {names} {
     end_row cap 4.4
 }
 
-set half_a {{3p 3n 2p 1p 0p 2n 3p 3n}  {3n 3p 2n xp 1n 2p 3n 3p}}
 proc turned {block} {
     set result {}
     foreach r [lreverse $block] {
@@ -417,11 +313,124 @@ proc turned {block} {
     return $result
 }
 
+set half_a {{3p 3n 2p 1p 0p 2n 3p 3n}  {3n 3p 2n xp 1n 2p 3n 3p}}
 foreach r $half_a {trim_row $r}
 unit_row {Sp Sn Fp D  Fn}
 unit_row {Fn Sn D  Sp Fp}
 unit_row {Fp D  Fn Sp Sn}
 foreach r [turned $half_a] {trim_row $r}
+
+# ---------------------------------------------------------------- trim switches
+# NMOS and PMOS halves of each trim gate, and the trim inverters
+foreach side {p n} {
+    foreach k {0 1 2 3} {
+        mos nmos 1 0.3 1 t${k}$side trim$k cf$side vss
+        mos nmos 1 0.3 1 t${k}$side trim${k}b vcm vss
+    }
+}
+foreach k {0 1 2 3} {mos nmos 0.5 0.13 1 trim${k}b trim$k vss vss}
+end_row
+
+foreach side {p n} {
+    foreach k {0 1 2 3} {
+        mos pmos 2 0.3 1 t${k}$side trim${k}b cf$side dvdd
+        mos pmos 2 0.3 1 t${k}$side trim$k vcm dvdd
+    }
+}
+foreach k {0 1 2 3} {mos pmos 1 0.13 1 trim${k}b trim$k dvdd dvdd}
+end_row
+
+# ---------------------------------------------------------------- switches
+# sampling, flip, output reset and mid reference gates, then the summing-node
+# and the low reference switches
+foreach {a b en} {shp csp phi2  shp cfp phi2  cfp outp phi1  csp vcm mid
+                  outp outn phi2
+                  csn vcm mid   cfn outn phi1  shn cfn phi2  shn csn phi2} {
+    mos nmos 8 0.3 2 $a $en $b vss
+}
+mos nmos 5 0.3 1 sump phi2e vcmi vss
+mos nmos 5 0.3 1 csp dn vrefn vss
+mos nmos 5 0.3 1 csn up vrefn vss
+mos nmos 5 0.3 1 sumn phi2e vcmi vss
+end_row
+
+foreach {a b en} {shp csp phi2b  shp cfp phi2b  cfp outp phi1b  csp vcm midb
+                  outp outn phi2b
+                  csn vcm midb   cfn outn phi1b  shn cfn phi2b  shn csn phi2b} {
+    mos pmos 8 0.3 4 $a $en $b dvdd
+}
+mos pmos 8 0.3 2 csp upb vrefp dvdd
+mos pmos 8 0.3 2 csn dnb vrefp dvdd
+end_row
+
+# ---------------------------------------------------------------- OTA
+# Input pair in its own well at the tail, between the two halves of the tail
+# device. The OTA's non-inverting input is sumn.
+mos pmos 5 2 8 tail vbp avdd avdd
+abba pmos 10 1 2 {x1p sumn tail tail} {x1n sump tail tail} {tail tail tail tail}
+mos pmos 5 2 8 tail vbp avdd avdd
+end_row
+
+# stage-2 loads, mirror half and ctrl2 half, and the mirror diode
+abba pmos 4 1 5 {outp z avdd avdd} {outn z avdd avdd} {avdd avdd avdd avdd}
+mos pmos 4 1 4 z z avdd avdd
+abba pmos 4 1 5 {outp ctrl2 avdd avdd} {outn ctrl2 avdd avdd} {avdd avdd avdd avdd}
+end_row
+
+# stage-2 cascodes
+abba nmos 2.5 0.5 10 {outp vbnc s2p vss} {outn vbnc s2n vss} {vss vss vss vss}
+end_row
+
+# stage-2 drivers
+abba nmos 2.5 0.5 10 {s2p x1p vss vss} {s2n x1n vss vss} {vss vss vss vss}
+end_row
+
+# stage-1 loads and cascodes, driver copy, its cascode
+abba nmos 2.5 0.5 2 {s1p ctrl1 vss vss} {s1n ctrl1 vss vss} {vss vss vss vss}
+abba nmos 2.5 0.5 2 {x1p vbnc s1p vss} {x1n vbnc s1n vss} {vss vss vss vss}
+abba nmos 2.5 0.5 1 {sz x1p vss vss} {sz x1n vss vss} {vss vss vss vss}
+mos nmos 2.5 0.5 4 z vbnc sz vss
+end_row
+
+# ---------------------------------------------------------------- CMFB switches
+# stage-1 refresh switches, NMOS halves of the stage-2 refresh gates and of
+# the idle-phase gate
+foreach {d g s} {ms_rap phi1 vbn2  ms_ran phi1 vbn2  ms_rca phi1 vbn1
+                 ms_rap phi2 x1p   ms_ran phi2 x1n   ms_rca phi2 ctrl1
+                 ms_rbp phi2 vbn2  ms_rbn phi2 vbn2  ms_rcb phi2 vbn1
+                 ms_rbp phi1 x1p   ms_rbn phi1 x1n   ms_rcb phi1 ctrl1} {
+    mos nmos 1 0.3 1 $d $g $s vss
+}
+foreach {a b en} {mc_rp vcm phi1  mc_rn vcm phi1  mc_rc vbp2 phi1
+                  mc_rp outp phi2 mc_rn outn phi2 mc_rc ctrl2 phi2
+                  x1p x1n phi2} {
+    mos nmos 1 0.3 1 $a $en $b vss
+}
+end_row
+
+foreach {a b en} {mc_rp vcm phi1b  mc_rn vcm phi1b  mc_rc vbp2 phi1b
+                  mc_rp outp phi2b mc_rn outn phi2b mc_rc ctrl2 phi2b
+                  x1p x1n phi2b} {
+    mos pmos 2 0.3 1 $a $en $b dvdd
+}
+end_row
+
+# ---------------------------------------------------------------- compensation and CMFB caps
+resistor 1 8 rzp x1p vss
+cap 17 17 rzp outp
+cap 5.8 5.8 ctrl1 x1p
+cap 5.8 5.8 ms_rap ms_rca
+cap 5.8 5.8 ms_rbp ms_rcb
+cap 5.8 5.8 ctrl2 outp
+cap 8.2 8.2 mc_rp mc_rc
+cap 8.2 8.2 mc_rn mc_rc
+cap 5.8 5.8 ctrl2 outn
+cap 5.8 5.8 ms_rbn ms_rcb
+cap 5.8 5.8 ms_ran ms_rca
+cap 5.8 5.8 ctrl1 x1n
+cap 17 17 rzn outn
+resistor 1 8 rzn x1n vss
+end_row cap
 
 # ============================================================================
 #  Drawing
@@ -486,9 +495,11 @@ proc apart {nets} {
     return $result
 }
 
-# The summing nodes see every neighbour's charge as gain error, so their
-# rails run between vss rails and their trunks stand apart, first in line.
-set shielded {sump sumn}
+# Nodes held only by capacitors see every neighbour's charge: the summing
+# nodes as gain error, the CMFB controls and stage-1 outputs as a common-mode
+# or offset step. Their rails run between vss rails and their trunks stand
+# apart, first in line.
+set shielded {sump sumn ctrl1 ctrl2 x1p x1n}
 
 set count [llength $rows]
 set widest 0.0
@@ -609,7 +620,8 @@ for {set r 0} {$r < $count} {incr r} {
 set ports {shp shn outp outn vrefp vrefn vcm vcmi up upb mid midb dn dnb
            phi1 phi1b phi2 phi2b phi2e trim0 trim1 trim2 trim3
            vbp vbp2 vbn1 vbn2 vbnc avdd dvdd vss}
-set trunked {sump "" "" "" sumn "" "" ""}
+set trunked {}
+foreach net $shielded {lappend trunked $net "" "" ""}
 foreach net [apart [lsort [array names rails_of]]] {
     if {$net eq "" || [lsearch $trunked $net] >= 0} continue
     if {[llength $rails_of($net)] > 1 || [lsearch $ports $net] >= 0} {lappend trunked $net}
