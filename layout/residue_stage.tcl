@@ -40,7 +40,9 @@ proc square {layer x y size} {
 }
 
 # Via stack from the drop's layer down to a metal3 rail.
+set obstacles {}
 proc land {layer x y} {
+    if {$layer ne "metal2"} {lappend ::obstacles [list $x $y]}
     switch $layer {
         metal2 {
             square metal2 $x $y 0.3
@@ -486,9 +488,9 @@ proc apart {nets} {
     set result {}
     foreach net [concat $positive $other $negative] {
         if {[lsearch $::shielded $net] >= 0} {
-            if {[lindex $result end] ne "vss"} {lappend result vss}
-            lappend result $net vss
-        } elseif {$net ne "vss" || [lindex $result end] ne "vss"} {
+            if {[lindex $result end] ne "shield"} {lappend result shield}
+            lappend result $net shield
+        } else {
             lappend result $net
         }
     }
@@ -506,13 +508,13 @@ set widest 0.0
 for {set r 0} {$r < $count} {incr r} {
     set widest [expr {max($widest, [row_width [lindex $rows $r 1]])}]
 }
-set trunk_x [expr {$widest / 2.0 + 3.0}]
 
 # ---------------------------------------------------------------- channels
 # Channel c lies below row c; channel $count lies above the last row.
 set y 0.0
 array set rail {}
 array set rails_of {}
+set shields {}
 for {set c 0} {$c <= $count} {incr c} {
     set lower {}
     set upper {}
@@ -530,14 +532,16 @@ for {set c 0} {$c <= $count} {incr c} {
     }
     set y [expr {$y + $margin}]
     foreach net [apart $lower] {
-        if {$net eq ""} {set y [expr {$y + $rail_pitch}]; continue}
+        if {$net eq "shield"} {lappend shields [list $c $y]}
+        if {$net eq "" || $net eq "shield"} {set y [expr {$y + $rail_pitch}]; continue}
         set rail($c,up,$net) $y
         lappend rails_of($net) [list $c $y]
         set y [expr {$y + $rail_pitch}]
     }
     set y [expr {$y + $half_gap}]
     foreach net [apart $upper] {
-        if {$net eq ""} {set y [expr {$y + $rail_pitch}]; continue}
+        if {$net eq "shield"} {lappend shields [list $c $y]}
+        if {$net eq "" || $net eq "shield"} {set y [expr {$y + $rail_pitch}]; continue}
         set rail($c,down,$net) $y
         lappend rails_of($net) [list $c $y]
         set y [expr {$y + $rail_pitch}]
@@ -558,8 +562,10 @@ for {set c 0} {$c <= $count} {incr c} {
 
 # ---------------------------------------------------------------- rows and drops
 array set reach {}
+array set xs_of {}
 proc extend {net c x} {
-    global reach
+    global reach xs_of
+    lappend xs_of($net) $x
     if {![info exists reach($net,$c)]} {
         set reach($net,$c) [list $x $x]
     } else {
@@ -614,50 +620,18 @@ for {set r 0} {$r < $count} {incr r} {
     }
 }
 
-# ---------------------------------------------------------------- rails and trunks
-# A net on more than one rail gets a trunk; every port gets one, to carry
-# its label.
+# ---------------------------------------------------------------- trunks
+# Each net on more than one rail, and every port, gets a metal4 trunk as near
+# the middle of its terminals as the other trunks and the via stacks of the
+# capacitor rows allow. Trunks of shielded nets keep three pitches clear.
 set ports {shp shn outp outn vrefp vrefn vcm vcmi up upb mid midb dn dnb
            phi1 phi1b phi2 phi2b phi2e trim0 trim1 trim2 trim3
            vbp vbp2 vbn1 vbn2 vbnc avdd dvdd vss}
-set trunked {}
-foreach net $shielded {lappend trunked $net "" "" ""}
-foreach net [apart [lsort [array names rails_of]]] {
-    if {$net eq "" || [lsearch $trunked $net] >= 0} continue
-    if {[llength $rails_of($net)] > 1 || [lsearch $ports $net] >= 0} {lappend trunked $net}
-}
-set column 0
-foreach net $trunked {
-    set trunk($net) [expr {$trunk_x + $column * $trunk_pitch}]
-    incr column
-}
 
-foreach key [array names rail] {
-    lassign [split $key ,] c half net
-    set ry $rail($key)
-    if {![info exists reach($net,$c)]} {set reach($net,$c) {1e9 -1e9}}
-    foreach guarded $shielded {
-        if {$net eq "vss" && [info exists reach($guarded,$c)]} {
-            lassign $reach($net,$c) a b
-            lassign $reach($guarded,$c) ga gb
-            set reach($net,$c) [list [expr {min($a, $ga)}] [expr {max($b, $gb)}]]
-        }
-    }
-}
-foreach key [array names rail] {
-    lassign [split $key ,] c half net
-    set ry $rail($key)
-    lassign $reach($net,$c) a b
-    if {[info exists trunk($net)]} {
-        set b $trunk($net)
-        square via3 $b $ry 0.3
-        square metal4 $b $ry 0.3
-    }
-    rect metal3 [expr {$a - 0.3}] [expr {$ry - 0.15}] [expr {$b + 0.3}] [expr {$ry + 0.15}]
-}
+foreach entry $shields {lappend rails_of(vss) $entry}
 
-foreach net $trunked {
-    if {$net eq ""} continue
+proc span {net} {
+    global rails_of
     set low 1e9
     set high -1e9
     foreach entry $rails_of($net) {
@@ -665,7 +639,107 @@ foreach net $trunked {
         set high [expr {max($high, [lindex $entry 1])}]
     }
     if {$high - $low < 2.0} {set high [expr {$low + 2.0}]}
-    rect metal4 [expr {$trunk($net) - 0.15}] [expr {$low - 0.3}] [expr {$trunk($net) + 0.15}] [expr {$high + 0.3}]
+    return [list [expr {$low - 0.3}] [expr {$high + 0.3}]]
+}
+
+proc median {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
+}
+
+set order {}
+foreach net $shielded {
+    if {[info exists rails_of($net)]} {lappend order $net}
+}
+set others {}
+foreach net [array names rails_of] {
+    if {[lsearch $order $net] >= 0} continue
+    if {[llength $rails_of($net)] > 1 || [lsearch $ports $net] >= 0} {
+        lassign [span $net] low high
+        lappend others [list $net [expr {$high - $low}]]
+    }
+}
+foreach entry [lsort -real -decreasing -index 1 $others] {lappend order [lindex $entry 0]}
+
+set placed {}
+foreach net $order {
+    lassign [span $net] low high
+    if {[info exists xs_of($net)]} {
+        set middle [snap [expr {round([median $xs_of($net)] / $trunk_pitch) * $trunk_pitch}]]
+    } else {
+        set middle 0.0
+    }
+    set mine [expr {[lsearch $shielded $net] >= 0}]
+    for {set k 0} {$k < 400} {incr k} {
+        set step [expr {($k + 1) / 2}]
+        set x [expr {$middle + ($k % 2 ? 1 : -1) * $step * $trunk_pitch}]
+        set free 1
+        foreach other $placed {
+            lassign $other onet ox olow ohigh oshield
+            set clear [expr {($mine || $oshield) ? 3 * $trunk_pitch : $trunk_pitch}]
+            if {abs($x - $ox) < $clear - 0.01 && $low < $ohigh + 0.5 && $high > $olow - 0.5} {
+                set free 0
+                break
+            }
+        }
+        if {$free} {
+            foreach pad $obstacles {
+                lassign $pad px py
+                if {abs($x - $px) < 0.6 && $py > $low - 0.6 && $py < $high + 0.6} {
+                    set free 0
+                    break
+                }
+            }
+        }
+        if {$free} break
+    }
+    set trunk($net) $x
+    lappend placed [list $net $x $low $high $mine]
+}
+
+# ---------------------------------------------------------------- rails
+proc rail_ends {net c} {
+    global reach trunk
+    lassign $reach($net,$c) a b
+    if {[info exists trunk($net)]} {
+        set a [expr {min($a, $trunk($net))}]
+        set b [expr {max($b, $trunk($net))}]
+    }
+    return [list $a $b]
+}
+
+foreach key [array names rail] {
+    lassign [split $key ,] c half net
+    set ry $rail($key)
+    lassign [rail_ends $net $c] a b
+    if {[info exists trunk($net)]} {
+        square via3 $trunk($net) $ry 0.3
+        square metal4 $trunk($net) $ry 0.3
+    }
+    rect metal3 [expr {$a - 0.3}] [expr {$ry - 0.15}] [expr {$b + 0.3}] [expr {$ry + 0.15}]
+}
+
+# A shield rail covers the rails that it guards in its channel and reaches
+# the vss trunk.
+foreach entry $shields {
+    lassign $entry c ry
+    set a $trunk(vss)
+    set b $trunk(vss)
+    foreach net $shielded {
+        if {[info exists reach($net,$c)]} {
+            lassign [rail_ends $net $c] ga gb
+            set a [expr {min($a, $ga)}]
+            set b [expr {max($b, $gb)}]
+        }
+    }
+    square via3 $trunk(vss) $ry 0.3
+    square metal4 $trunk(vss) $ry 0.3
+    rect metal3 [expr {$a - 0.3}] [expr {$ry - 0.15}] [expr {$b + 0.3}] [expr {$ry + 0.15}]
+}
+
+foreach net $order {
+    lassign [span $net] low high
+    rect metal4 [expr {$trunk($net) - 0.15}] $low [expr {$trunk($net) + 0.15}] $high
 }
 
 # ---------------------------------------------------------------- ports
