@@ -501,7 +501,7 @@ proc apart {nets} {
 # nodes as gain error, the CMFB controls and stage-1 outputs as a common-mode
 # or offset step. Their rails run between vss rails and their trunks stand
 # apart, first in line.
-set shielded {sump sumn ctrl1 ctrl2 x1p x1n}
+set shielded {sump sumn ctrl1 ctrl2 x1p x1n outp outn}
 
 set count [llength $rows]
 set widest 0.0
@@ -698,12 +698,34 @@ foreach net $order {
 }
 
 # ---------------------------------------------------------------- rails
-proc rail_ends {net c} {
+# The two sides of a differential net get rails of the same extent in every
+# channel, so that their wiring loads match.
+proc own_ends {net c} {
     global reach trunk
     lassign $reach($net,$c) a b
     if {[info exists trunk($net)]} {
         set a [expr {min($a, $trunk($net))}]
         set b [expr {max($b, $trunk($net))}]
+    }
+    return [list $a $b]
+}
+
+proc partner {net} {
+    switch [side $net] {
+        0 {return [string range $net 0 end-1]n}
+        2 {return [string range $net 0 end-1]p}
+    }
+    return ""
+}
+
+proc rail_ends {net c} {
+    global reach
+    lassign [own_ends $net $c] a b
+    set other [partner $net]
+    if {$other ne "" && [info exists reach($other,$c)]} {
+        lassign [own_ends $other $c] oa ob
+        set a [expr {min($a, $oa)}]
+        set b [expr {max($b, $ob)}]
     }
     return [list $a $b]
 }
