@@ -487,7 +487,10 @@ proc apart {nets} {
     if {$other eq "" && $positive ne "" && $negative ne ""} {set other [list ""]}
     set result {}
     foreach net [concat $positive $other $negative] {
-        if {[lsearch $::shielded $net] >= 0} {
+        if {[lsearch $::spaced $net] >= 0} {
+            if {[lindex $result end] ne ""} {lappend result ""}
+            lappend result $net ""
+        } elseif {[lsearch $::shielded $net] >= 0} {
             if {[lindex $result end] ne "shield"} {lappend result shield}
             lappend result $net shield
         } else {
@@ -498,10 +501,12 @@ proc apart {nets} {
 }
 
 # Nodes held only by capacitors see every neighbour's charge: the summing
-# nodes as gain error, the CMFB controls and stage-1 outputs as a common-mode
-# or offset step. Their rails run between vss rails and their trunks stand
-# apart, first in line.
-set shielded {sump sumn ctrl1 ctrl2 x1p x1n outp outn}
+# nodes as gain error, the stage-1 outputs and the outputs as an offset step.
+# Their rails run between vss rails and their trunks stand apart, first in
+# line. The CMFB controls get free tracks instead, because a shield's own
+# capacitance would divide down their sense capacitors.
+set shielded {sump sumn x1p x1n outp outn ctrl1 ctrl2}
+set spaced {ctrl1 ctrl2}
 
 set count [llength $rows]
 set widest 0.0
