@@ -396,23 +396,23 @@ end_row
 
 # ---------------------------------------------------------------- CMFB switches
 # stage-1 refresh switches, NMOS halves of the stage-2 refresh gates and of
-# the idle-phase gate
-foreach {d g s} {ms_rap phi1 vbn2  ms_ran phi1 vbn2  ms_rca phi1 vbn1
-                 ms_rap phi2 x1p   ms_ran phi2 x1n   ms_rca phi2 ctrl1
-                 ms_rbp phi2 vbn2  ms_rbn phi2 vbn2  ms_rcb phi2 vbn1
-                 ms_rbp phi1 x1p   ms_rbn phi1 x1n   ms_rcb phi1 ctrl1} {
+# the idle-phase gate, each below the capacitor that it serves
+foreach {d g s} {ms_rap phi1 vbn2  ms_rap phi2 x1p   ms_rca phi1 vbn1  ms_rca phi2 ctrl1
+                 ms_rbp phi2 vbn2  ms_rbp phi1 x1p   ms_rcb phi2 vbn1  ms_rcb phi1 ctrl1} {
     mos nmos 1 0.3 1 $d $g $s vss
 }
-foreach {a b en} {mc_rp vcm phi1  mc_rn vcm phi1  mc_rc vbp2 phi1
-                  mc_rp outp phi2 mc_rn outn phi2 mc_rc ctrl2 phi2
-                  x1p x1n phi2} {
+foreach {a b en} {mc_rp vcm phi1  mc_rp outp phi2  mc_rc vbp2 phi1  x1p x1n phi2
+                  mc_rc ctrl2 phi2  mc_rn outn phi2  mc_rn vcm phi1} {
     mos nmos 1 0.3 1 $a $en $b vss
+}
+foreach {d g s} {ms_rbn phi1 x1n   ms_rbn phi2 vbn2
+                 ms_ran phi2 x1n   ms_ran phi1 vbn2} {
+    mos nmos 1 0.3 1 $d $g $s vss
 }
 end_row
 
-foreach {a b en} {mc_rp vcm phi1b  mc_rn vcm phi1b  mc_rc vbp2 phi1b
-                  mc_rp outp phi2b mc_rn outn phi2b mc_rc ctrl2 phi2b
-                  x1p x1n phi2b} {
+foreach {a b en} {mc_rp vcm phi1b  mc_rp outp phi2b  mc_rc vbp2 phi1b  x1p x1n phi2b
+                  mc_rc ctrl2 phi2b  mc_rn outn phi2b  mc_rn vcm phi1b} {
     mos pmos 2 0.3 1 $a $en $b dvdd
 }
 end_row
