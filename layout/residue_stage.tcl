@@ -8,8 +8,8 @@
 # rails, one a net: the lower half takes the upward terminals of the row below
 # (gates, top plates, resistor heads), the upper half the downward terminals
 # of the row above (drains, sources, rings, bottom plates). Each terminal
-# drops straight onto its own rail, and metal4 trunks at the right join the
-# rails of a net across channels.
+# drops straight onto its own rail, and a metal4 trunk near the middle of a
+# net's terminals joins its rails across channels.
 
 set out $::env(LAYOUT_DIR)
 file mkdir $out
@@ -20,9 +20,7 @@ snap internal
 
 # ---------------------------------------------------------------- rules
 set rail_pitch  0.8
-set rail_width  0.3
 set mos_gap     2.0
-set cap_gap     1.0
 set half_gap    0.8
 set trunk_pitch 0.8
 
