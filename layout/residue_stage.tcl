@@ -514,35 +514,55 @@ for {set r 0} {$r < $count} {incr r} {
 
 # ---------------------------------------------------------------- channels
 # Channel c lies below row c; channel $count lies above the last row.
+proc channel {c} {
+    global rows count
+    set lower {}
+    set upper {}
+    set margin 0.6
+    set upper_margin 0.6
+    if {$c > 0} {
+        set below [lindex $rows [expr {$c - 1}]]
+        set lower [apart [nets_of [lindex $below 1] 5]]
+        if {[lindex $below 0] eq "cap"} {set margin 1.6}
+    }
+    if {$c < $count} {
+        set above [lindex $rows $c]
+        set upper [apart [nets_of [lindex $above 1] 6]]
+        if {[lindex $above 0] eq "cap"} {set upper_margin 1.2}
+    }
+    set height [expr {$margin + $upper_margin + $::half_gap + ([llength $lower] + [llength $upper]) * $::rail_pitch}]
+    return [list $lower $upper $margin $upper_margin $height]
+}
+
+# Every channel inside the capacitor array gets the height of the tallest,
+# so the rows stand symmetric about the array's centre.
+set array_height 0.0
+set inside {}
+for {set c 1} {$c < $count} {incr c} {
+    if {[lindex $rows [expr {$c - 1}] 2] > 0 && [lindex $rows $c 2] > 0} {
+        lappend inside $c
+        set array_height [expr {max($array_height, [lindex [channel $c] 4])}]
+    }
+}
+
 set y 0.0
 array set rail {}
 array set rails_of {}
 set shields {}
 for {set c 0} {$c <= $count} {incr c} {
-    set lower {}
-    set upper {}
-    set margin 0.6
-    if {$c > 0} {
-        set below [lindex $rows [expr {$c - 1}]]
-        set lower [nets_of [lindex $below 1] 5]
-        if {[lindex $below 0] eq "cap"} {set margin 1.6}
-    }
-    set upper_margin 0.6
-    if {$c < $count} {
-        set above [lindex $rows $c]
-        set upper [nets_of [lindex $above 1] 6]
-        if {[lindex $above 0] eq "cap"} {set upper_margin 1.2}
-    }
+    lassign [channel $c] lower upper margin upper_margin height
+    set pad 0.0
+    if {[lsearch $inside $c] >= 0} {set pad [expr {$array_height - $height}]}
     set y [expr {$y + $margin}]
-    foreach net [apart $lower] {
+    foreach net $lower {
         if {$net eq "shield"} {lappend shields [list $c $y]}
         if {$net eq "" || $net eq "shield"} {set y [expr {$y + $rail_pitch}]; continue}
         set rail($c,up,$net) $y
         lappend rails_of($net) [list $c $y]
         set y [expr {$y + $rail_pitch}]
     }
-    set y [expr {$y + $half_gap}]
-    foreach net [apart $upper] {
+    set y [expr {$y + $half_gap + $pad}]
+    foreach net $upper {
         if {$net eq "shield"} {lappend shields [list $c $y]}
         if {$net eq "" || $net eq "shield"} {set y [expr {$y + $rail_pitch}]; continue}
         set rail($c,down,$net) $y
