@@ -301,6 +301,20 @@ def start_nodes(levels, top):
     return nodes
 
 
+# The residue stage is drawn, and its flat extraction replaces the
+# schematic in every deck, so its inner nets are named x1_n for x1/n.
+DRAWN = ("xres",)
+
+
+def deck_name(node):
+    """A schematic node path as the deck names it after extraction."""
+    fields = node.split(".")
+    for index, instance in enumerate(fields[:-1]):
+        if instance in DRAWN:
+            return ".".join(fields[:index + 1] + ["_".join(fields[index + 1:])])
+    return node
+
+
 def settled_start(bench, top):
     """.ic lines of the settled phi2 state for each corner.
 
@@ -318,7 +332,8 @@ def settled_start(bench, top):
     for index, corner in enumerate(START_CORNERS):
         keyword = ".if" if index == 0 else ".elseif"
         parts += ["", f"* {corner.replace('_', ' ')}", f"{keyword} (start_corner == {index})"]
-        parts += [f".ic v({node}) = {level:.5f}" for node, level in start_nodes(START_LEVELS[corner], top)]
+        parts += [f".ic v({deck_name(node)}) = {level:.5f}"
+                  for node, level in start_nodes(START_LEVELS[corner], top)]
     parts.append(".endif")
     return "\n".join(parts) + "\n"
 

@@ -361,10 +361,21 @@ def resolve(scopes, top, node):
 ])
 def test_settled_start_names_real_nets(include, top_files):
     scopes, top = netlist_scopes(top_files)
-    nodes = re.findall(r"^\.ic v\(([^)]+)\)", stimuli.OUTPUTS[include](), re.M)
+    prefix = "xdut." if "macro" in include else ""
+    nodes = [node for node, _ in stimuli.start_nodes(stimuli.START_LEVELS["typical"], prefix)]
     assert nodes
     for node in nodes:
         resolve(scopes, top, node)
+    written = re.findall(r"^\.ic v\(([^)]+)\)", stimuli.OUTPUTS[include](), re.M)
+    assert written[:len(nodes)] == [stimuli.deck_name(node) for node in nodes]
+
+
+def test_deck_name_flattens_the_drawn_stage_only():
+    assert stimuli.deck_name("xdut.xres.xota.xcc.rzp") == "xdut.xres.xota_xcc_rzp"
+    assert stimuli.deck_name("xres.xcap_n.t3") == "xres.xcap_n_t3"
+    assert stimuli.deck_name("xres.sump") == "xres.sump"
+    assert stimuli.deck_name("xdut.xsh.xota.x1p") == "xdut.xsh.xota.x1p"
+    assert stimuli.deck_name("xdut.vbp") == "xdut.vbp"
 
 
 def test_settled_start_covers_every_corner():
