@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check macro review-runs clean
+.PHONY: all build test signoff check macro review-runs crossed crossed-reference clean
 
 all: build
 
@@ -45,6 +45,56 @@ macro: build
 review-runs: build
 	$(SIGNOFF) sim signoff/ataxic_dither.toml switch_ron --corner slow_cold
 	$(SIGNOFF) sim signoff/ataxic_dither.toml recovery --corner typical
+
+# Block benches at crossed corners, one signoff sim for each crossing and
+# bench, three at a time (make -j 3 crossed). Supply and temperature
+# crossings move a locked corner with --at, and vdd_digital is set with
+# vdd because it does not follow it. Crossed passives take the corners of
+# benches/crossed/crossed_passives.toml. switch_ron and clock_timing never
+# use {vdd}, so they get vdd_digital alone. The summary line of every run
+# is gathered in build/signoff/crossed/figures.txt.
+CROSSED_OUT      := build/signoff/crossed
+CROSSED_BENCHES  := switch_ron ota_gain ota_headroom stability comparator_delay \
+                    coarse_adc_transfer coarse_adc_load clock_timing startup settling
+CROSSED_DIGITAL  := switch_ron clock_timing
+CROSSINGS        := fast_hot_1v08 fast_hot_cold slow_cold_1v32 typical_passives_wcs \
+                    typical_passives_bcs slow_cold_passives_bcs fast_hot_passives_wcs
+CROSSED_LOCKED   := signoff/ataxic_dither.toml
+CROSSED_PASSIVES := benches/crossed/crossed_passives.toml
+
+crossed_fast_hot_1v08          := $(CROSSED_LOCKED) --corner fast_hot --at vdd_digital=1.08
+crossed_fast_hot_1v08_supply   := --at vdd=1.08
+crossed_fast_hot_cold          := $(CROSSED_LOCKED) --corner fast_hot --at temp=-40
+crossed_slow_cold_1v32         := $(CROSSED_LOCKED) --corner slow_cold --at vdd_digital=1.32
+crossed_slow_cold_1v32_supply  := --at vdd=1.32
+crossed_typical_passives_wcs   := $(CROSSED_PASSIVES) --corner typical_passives_wcs
+crossed_typical_passives_bcs   := $(CROSSED_PASSIVES) --corner typical_passives_bcs
+crossed_slow_cold_passives_bcs := $(CROSSED_PASSIVES) --corner slow_cold_passives_bcs
+crossed_fast_hot_passives_wcs  := $(CROSSED_PASSIVES) --corner fast_hot_passives_wcs
+
+CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),\
+                  $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_OUT)/$(crossing)/$(bench).txt))
+
+crossed: build $(CROSSED_RUNS)
+	cat $(CROSSED_RUNS) > $(CROSSED_OUT)/figures.txt
+
+# The same benches at the locked corners, for comparison
+crossed_typical   := $(CROSSED_LOCKED) --corner typical
+crossed_slow_cold := $(CROSSED_LOCKED) --corner slow_cold
+crossed_slow_hot  := $(CROSSED_LOCKED) --corner slow_hot
+crossed_fast_hot  := $(CROSSED_LOCKED) --corner fast_hot
+CROSSED_REFERENCE := $(foreach corner,typical slow_cold slow_hot fast_hot,\
+                       $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_OUT)/$(corner)/$(bench).txt))
+
+crossed-reference: build $(CROSSED_REFERENCE)
+	cat $(CROSSED_REFERENCE) > $(CROSSED_OUT)/reference.txt
+
+$(CROSSED_OUT)/%.txt:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim $(crossed_$(*D)) \
+	    $(if $(filter $(*F),$(CROSSED_DIGITAL)),,$(crossed_$(*D)_supply)) \
+	    $(*F) --samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part
+	mv $@.part $@
 
 clean:
 	rm -rf build
