@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build test signoff check macro review-runs crossed crossed-reference clean
+.PHONY: all build test signoff check macro review-runs crossed crossed-reference offsets clean
 
 all: build
 
@@ -72,8 +72,8 @@ crossed_typical_passives_bcs   := $(CROSSED_PASSIVES) --corner typical_passives_
 crossed_slow_cold_passives_bcs := $(CROSSED_PASSIVES) --corner slow_cold_passives_bcs
 crossed_fast_hot_passives_wcs  := $(CROSSED_PASSIVES) --corner fast_hot_passives_wcs
 
-CROSSED_RUNS := $(foreach crossing,$(CROSSINGS),\
-                  $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_OUT)/$(crossing)/$(bench).txt))
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),\
+                  $(foreach crossing,$(CROSSINGS),$(CROSSED_OUT)/$(crossing)/$(bench).txt))
 
 crossed: build $(CROSSED_RUNS)
 	cat $(CROSSED_RUNS) > $(CROSSED_OUT)/figures.txt
@@ -83,8 +83,8 @@ crossed_typical   := $(CROSSED_LOCKED) --corner typical
 crossed_slow_cold := $(CROSSED_LOCKED) --corner slow_cold
 crossed_slow_hot  := $(CROSSED_LOCKED) --corner slow_hot
 crossed_fast_hot  := $(CROSSED_LOCKED) --corner fast_hot
-CROSSED_REFERENCE := $(foreach corner,typical slow_cold slow_hot fast_hot,\
-                       $(foreach bench,$(CROSSED_BENCHES),$(CROSSED_OUT)/$(corner)/$(bench).txt))
+CROSSED_REFERENCE := $(foreach bench,$(CROSSED_BENCHES),\
+                       $(foreach corner,typical slow_cold slow_hot fast_hot,$(CROSSED_OUT)/$(corner)/$(bench).txt))
 
 crossed-reference: build $(CROSSED_REFERENCE)
 	cat $(CROSSED_REFERENCE) > $(CROSSED_OUT)/reference.txt
@@ -93,8 +93,25 @@ $(CROSSED_OUT)/%.txt:
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(crossed_$(*D)) \
 	    $(if $(filter $(*F),$(CROSSED_DIGITAL)),,$(crossed_$(*D)_supply)) \
-	    $(*F) --samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part
+	    $(*F) --samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part \
+	    || echo "$(*F) $(*D): signoff sim failed" >> $@.part
 	mv $@.part $@
+
+# Mismatch runs of the blocks with an offset budget: 20 fixed-seed samples
+# at typical, then mean, sigma and 3 sigma of each offset.
+OFFSETS_OUT := build/signoff/offsets
+OFFSETS_SIM  = $(SIGNOFF) sim signoff/ataxic_dither.toml --corner typical --samples 20 --seed 1 -j 3
+
+offsets: build
+	-$(OFFSETS_SIM) coarse_adc_transfer --out $(OFFSETS_OUT)/coarse_adc_transfer
+	-$(OFFSETS_SIM) sample_hold_offset --out $(OFFSETS_OUT)/sample_hold_offset
+	-$(OFFSETS_SIM) residue_offset --out $(OFFSETS_OUT)/residue_offset
+	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/coarse_adc_transfer coarse_adc_transfer \
+	    threshold_up_mv@125 threshold_dn_mv@-125
+	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/sample_hold_offset sample_hold_offset \
+	    sample_hold_offset_mv sample_hold_gain_error_pct
+	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/residue_offset residue_offset \
+	    residue_offset_mv residue_gain
 
 clean:
 	rm -rf build
