@@ -104,13 +104,12 @@ OFFSETS_SIM  = $(SIGNOFF) sim signoff/ataxic_dither.toml --corner typical --samp
 
 offsets: build
 	-$(OFFSETS_SIM) coarse_adc_transfer --out $(OFFSETS_OUT)/coarse_adc_transfer
-	-$(OFFSETS_SIM) sample_hold_offset --out $(OFFSETS_OUT)/sample_hold_offset
-	-$(OFFSETS_SIM) residue_offset --out $(OFFSETS_OUT)/residue_offset
+	-$(OFFSETS_SIM) sample_hold_offset residue_offset --out $(OFFSETS_OUT)/blocks
 	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/coarse_adc_transfer coarse_adc_transfer \
 	    threshold_up_mv@125 threshold_dn_mv@-125
-	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/sample_hold_offset sample_hold_offset \
+	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/blocks sample_hold_offset \
 	    sample_hold_offset_mv sample_hold_gain_error_pct
-	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/residue_offset residue_offset \
+	$(PYTHON) -m ataxic_dither.offsets $(OFFSETS_OUT)/blocks residue_offset \
 	    residue_offset_mv residue_gain
 
 clean:
