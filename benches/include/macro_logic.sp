@@ -27,8 +27,11 @@ alogic [clk_d rst_n_d mode_d dec_up_d dec_dn_d]
 * The word and decision outputs leave the macro and are only recorded.
 adriver [sel_d word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d
 +        word_valid_d dec1_d dec0_d dec_first_d]
-+ [sel_a word7 word6 word5 word4 word3 word2 word1 word0
++ [sel_out word7 word6 word5 word4 word3 word2 word1 word0
 +  word_valid dec1 dec0 dec_first] to_analog
 
 * ---------------------------------------------------------------- sel buffer
+* The bridge is an ideal source, so the logic cell's output resistance is
+* put in series with it.
+rsel sel_out sel_a 200
 xsel sel_a sel dvdd 0 output_buffer
