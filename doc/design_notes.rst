@@ -45,10 +45,11 @@ phase, so every active phase starts from zero differential output.
 
 The operating point of the whole macro did not converge (gmin and source
 stepping failed, the transient operating point stopped on vrefp): the
-comparator and SR latches have no single DC solution. Every macro-level
-testbench now starts from zero node voltages with the supplies on
-(``uic``), which is a power-up, and each one keeps at least 30 clocked
-cycles before its first measurement.
+comparator and SR latches have no single DC solution. The whole-macro,
+trim, recovery and start-up testbenches start from zero node voltages with
+the supplies on (``uic``), which is a power-up. The map-gain, settling and
+supply-rejection benches start from an operating point found with settled
+levels held (section 1.16).
 
 1.5 Settling step beyond the linear swing
 -----------------------------------------
@@ -209,3 +210,194 @@ the stage-1 outputs in the idle phase (phi1 for the S/H, phi2 for the
 residue stage) removed both terms (0.00000 of the last value in each, 2 uV
 rms left in the trim run at typical), and the map gain at code 8 and typical
 fell from 1.9941 to 1.9793.
+
+1.16 Short benches from settled levels
+--------------------------------------
+
+The map-gain, settling and supply-rejection benches spent 20 of their 28 to
+36 cycles on start-up from zero node voltages, because the common-mode
+loops of both OTAs shrink their error only by about 0.42 a cycle
+(residue-stage output common mode -105 mV at cycle 5 and -0.8 mV at cycle
+11, map-gain deck at typical, schematic). Each of these benches now holds
+the bias rails, the references, the inner nodes of both OTAs and the
+summing nodes at the levels of a settled run of the nearest corner with
+.ic while ngspice finds the operating point. The map-gain and settling
+benches then run one cycle before their first judged cycle, and the
+supply-rejection bench four, because after one cycle under the supply
+square the first residue at fast_hot was still 0.28 mV off. The levels were
+read 2 ns before edge 19 of the earlier map-gain deck at each corner.
+
+Under ``uic`` an .ic on a plate of a kit MIM cap is lost, because the cap
+sits behind 55 mOhm on an inner node that starts at zero, and the PSP
+devices' inner nodes cannot take an .ic, so vbp and ctrl2 began 0.3 to
+0.4 V low and the map gain at fast_hot read 1.9668 against 1.9747. Holding
+the OTA outputs as well kept the operating point from converging at
+slow_hot, so they are left free and settle within 3 mV of their levels.
+ngspice ignores an .ic on a missing node without a message, so the tests
+resolve every held node against the netlists, and the drawn residue
+stage's nodes are written under the names of its flat extraction (x1_n for
+x1/n). Against the earlier decks (``signoff sim`` at every corner of their
+rows, schematic) the map gain moved by at most 0.000015, the settling
+error by at most 0.00023 % and supply rejection by at most 0.0104 mV, and
+the Newton iterations of the ten corner runs fell from 1,104,600 to
+596,200.
+
+1.17 Cost of the runs with the logic, and their stops
+-----------------------------------------------------
+
+Per clock cycle of the whole macro at typical (iterations 1.05 to 5.05 us
+of the macro deck, schematic, one thread, ``rusage``), the decks of the
+last revision took 503 accepted timepoints and 2,453 Newton iterations,
+88 % of the CPU time in device evaluation. The points sit in two clusters
+of serial events, the rising edge (clock generator, latch reset, phi1,
+reference selects, about 80 points) and the falling edge (phi1 end, phi2,
+CMFB refresh, comparator strobe and regeneration, about 100 points). No
+edge in them moved much faster than its load needed, and merging none of
+them was found. The remaining points were set by the 1 ns largest step. The
+following table gives the settings that were tried on the same window.
+
+==============================================  ==========  ==========  =================
+settings (reltol 1e-4 in all)                    points      iterations  first five residues
+==============================================  ==========  ==========  =================
+gear, xtrtol 7, 1 ns (last revision)             503         2,453       reference
+trap, xtrtol 7, 2 ns                             349         1,772       not compared
+gear, xtrtol 20, 5 ns                            305         about 1,650 within 11 uV
+trap, xtrtol 20, 2 ns                            237         1,274       within 4 uV
+trap, xtrtol 20, 5 ns                            212         1,228       within 1 uV
+trap, xtrtol 50, 5 ns                            141         about 850   40 uV off, gain 0.0002 low
+==============================================  ==========  ==========  =================
+
+Every setting with xtrtol 20 stopped with 'timestep too small' in whole
+runs. Two kinds of stop were found. With a largest step of 5 to 10 ns the
+run stopped on the first step after a clock edge that followed a long
+step, with trap and with gear, whether or not the logic's outputs reached
+the circuit. Without any XSPICE device, or with the adc_bridge of clk alone
+or of the other inputs alone, the same 0.5 us ran through. With a 2
+ns step it stopped 3.0 to 4.0 ns after a falling clk edge at typical
+(18.3 us), slow_cold (7.5 us) and fast_hot (17.3 us). There the saved time
+points show the cause: on the comparators' strobe delay, a smooth RC ramp,
+the step grows to 530 ps, and the next step spans the strobe, the latch's
+regeneration and the SR latch at once. The likely mechanism, not
+confirmed inside ngspice, is that the latch nodes have almost no
+conductance in the linearisation over so long a step, an iterate runs to
+voltages at which the PSP model overflows, and every retry at a smaller
+step starts from that iterate, so the step falls to delmin with 'cause
+unrecorded'. Raising the Newton limit of a time point (itl4 = 200) left the
+iteration count unchanged, so steps that fail to converge are rare between
+stops. A 4 times faster strobe RC took 5 % fewer iterations. The mixed-signal decks therefore run trap with
+xtrtol 7 and a 2 ns largest step. The circuit-level ways to keep the step
+short before the latch fires (a faster strobe ramp, or fast gates between
+the ramp and the latch) change the comparator's timing and were not made.
+The bar of half the CPU time per cycle is not met.
+
+1.18 Wiring of the drawn residue stage
+--------------------------------------
+
+The first layout took every rail to one block of trunks beside the rows.
+Its extraction gave a map gain of 1.9252 at typical and a stage settling
+error of 4.05 % at slow_cold. The summing nodes, stage-1 outputs and
+outputs each carried 200 to 270 fF of wire, with 98 fF between sump and
+sumn and 30 fF between ctrl1 and ctrl2, and the CMFB refresh nodes carried
+50 to 75 fF against their 50 fF capacitors. During each amplify phase the
+output common mode rose by about 100 mV, and the differential output
+followed it. The rows were ordered so that each floating node stays within
+a few rows, each trunk was placed near the middle of its terminals, and
+the two sides of a differential net were given rails of equal extent. The
+summing nodes, stage-1 outputs and outputs run between vss rails, and the
+CMFB controls get free tracks. The error then stayed at 0.10 % until the
+CMFB switches were placed below the capacitors that they serve, which
+brought the refresh nodes to 30 to 49 fF. The stage then settled to
+0.0091 % at slow_cold and 0.0226 % at slow_hot, and the map gain at code 8
+read 1.9732 at typical (extracted).
+
+1.19 Smallest trim unit
+-----------------------
+
+The kit's Magic generator clamps cap_cmim to 2 um unless it is called
+without its dialog check. At its default 0.2 um inset, a 1.2 um unit's
+Vmim area cannot hold a cut, so the top plate would float. The trim units
+are drawn with cap_surround 0.03, which leaves 0.39 um of MIM around the
+cut (the deck asks for 0.36 um).
+
+1.20 OTA stage-1 stack at 125 C, and with fast resistors when cold
+------------------------------------------------------------------
+
+The stage-1 output level is the stage-2 driver's Vgs, and it holds the
+load and its cascode. At 125 C each needs about 0.2 V of Vdsat while the
+level is 0.29 V (fast_hot) to 0.38 V (slow_hot), so both leave saturation
+and A0 falls to 70.0 dB at slow_hot, 65.6 dB at fast_hot and 62.6 dB at
+ff, 1.08 V, 125 C against the 72 dB budget (schematic, ota_gain). At -40 C
+the load's Vds is the 10 uA rppd drop of the bias block, which bcs
+resistors take from 0.177 to 0.146 V, leaving 19 mV of the 50 mV margin at
+ss, 1.08 V (ota_headroom, crossed passives). Not mended yet. The proposed
+fix raises the stage-1 level by about 0.15 V through the stage-2 driver
+sizes and their replicas, and takes the cascode source level from a device
+that tracks Vdsat instead of rppd.
+
+1.21 Clock lead and non-overlap at fast, cold crossings
+-------------------------------------------------------
+
+The early lead is two plain gate delays and spreads 2.8 times from ff at
+1.32 V and -40 C (0.225 ns, budget 0.3 ns) to slow_hot (0.638 ns), and the
+rppd gap falls to 0.908 ns there and to 0.978 ns at tt with bcs resistors
+(budget 1 ns, schematic, clock_timing). Lengthening the lead devices by 1.4
+gave a lead of 0.297 to 0.917 ns but a largest gap of 2.21 ns at slow_hot,
+because that gap is timed from an early copy. Not mended yet. The lead
+needs a compensated delay like the gap.
+
+2. Block offsets
+================
+
+The offsets were measured in mismatch runs of 20 fixed-seed samples at
+typical (``make offsets``, schematic). The thresholds come from
+coarse_adc_transfer, driven through 500 Ohm per side, so kickback is
+included. The S/H and residue-stage offsets are the means of eight held
+readings at alternating inputs, so the gain error cancels. The following
+table gives each against its 3-sigma budget.
+
+==========================  ========  ========  ======================  ======
+figure                      mean      sigma     worst of mean +- 3 sd   budget
+==========================  ========  ========  ======================  ======
+up threshold error          -0.20 mV  3.73 mV   11.4 mV                 15 mV
+down threshold error        +0.48 mV  3.47 mV   10.9 mV                 15 mV
+S/H held offset             +0.39 mV  4.90 mV   15.1 mV                 5 mV
+residue-referred offset     -0.56 mV  7.83 mV   24.0 mV                 10 mV
+==========================  ========  ========  ======================  ======
+
+The comparators meet their budget. The S/H and the residue stage miss
+theirs by about 3 and 2.4 times. The cause is the OTA core's own input
+offset, 3.77 mV sigma in a DC run of the core (20 samples), which neither
+stage cancels, times about 1.3 in the S/H and 2.1 in the residue stage.
+Most of it comes from the 10/0.5 um stage-1 loads: at L = 2 um the same
+run gave 1.28 mV. Not mended yet. The fixes are longer stage-1 loads
+together with the stage-1 headroom fix of section 1.20, or offset
+cancellation in each OTA's idle phase, when both of its inputs already sit
+at vcmi. Either changes the drawn residue stage.
+
+3. Crossed corners
+==================
+
+Each block's shortest bench ran once at ff, 1.08 V, 125 C; ff, 1.32 V,
+-40 C; ss, 1.32 V, -40 C; tt with wcs and with bcs passives; ss (1.08 V,
+-40 C) with bcs passives; and ff (1.32 V, 125 C) with wcs passives (``make
+-j 3 crossed``, schematic; the passives corners are in
+``benches/crossed/crossed_passives.toml``). Under ``--at`` the corner
+parameter vdd_digital does not follow vdd, so the supply crossings set
+both. The tgate, comparator, coarse ADC, start-up and settling met their
+budgets at every crossing. The following table gives the figures that
+missed a block budget.
+
+=============  ======================  =========  =============================================
+block          figure                  budget     failing cases
+=============  ======================  =========  =============================================
+OTA            A0                      >= 72 dB   62.6 dB (ff, 1.08 V, 125 C), 66.4 dB (ff, wcs)
+OTA            residue phase margin    >= 70 deg  69.1 deg (ff, 1.08 V, 125 C)
+OTA            margin above Vdsat      >= 50 mV   37 mV (ff, 1.32 V, -40 C), 19 mV (ss, bcs)
+clock phases   early lead              >= 0.3 ns  0.225 ns (ff, 1.32 V, -40 C), 0.282 ns (ss, 1.32 V, -40 C)
+clock phases   non-overlap             >= 1 ns    0.908 ns (ff, 1.32 V, -40 C), 0.978 ns (tt, bcs)
+=============  ======================  =========  =============================================
+
+The locked rows at these cases were not run, and no locked row of the
+stability bench (60 deg) fails. The OTA also misses its A0 budget at the
+locked slow_hot (70.0 dB) and fast_hot (65.6 dB). These cases are listed in
+``signoff/pending`` until sections 1.20 and 1.21 are mended.

@@ -8,9 +8,11 @@ ataxic-dither design review
 The architecture was reviewed before any circuit was drawn, by reviewers who
 had only the specification and the plan and worked concrete failing cases
 through it. A second reading of the plan against the specification added
-three cases on the logic, the supply-rejection bench and reset. Each case
-below held for the plan as it then stood, and the architecture now carries
-its fix.
+three cases on the logic, the supply-rejection bench and reset. A third
+reading, after the first whole circuit had run, added eight cases on run
+time, chaotic figures, offsets, crossed corners, extraction and the planted
+faults (DR-16 to DR-23). Each case below held for the plan as it then
+stood, and the architecture now carries its fix.
 
 2. Findings
 ===========
@@ -151,3 +153,90 @@ otherwise.
        after the synchronised release. The macro bench keeps clk stopped
        until release.
      - ``macro``; ``logic_bench`` (32-cycle hold)
+   * - DR-16
+     - The sign-off run took 33,000 CPU seconds and 7,082 s of the 7,200 s
+       CI limit on 8 cores, with schematics alone, because the long
+       whole-macro and trim runs started after the short ones. A 2-core
+       machine could not finish it.
+     - high
+     - The locked rows list the whole-macro and trim rows first. The CPU
+       time per macro cycle is at most half of the first whole circuit's,
+       the short benches start near their settled levels, and ``.ci/run``
+       stays under 60 minutes on 8 cores with the drawn stage.
+     - The README's run-time table, from the CPU times that every long
+       deck prints (``rusage``) and the wall time of ``.ci/run``
+   * - DR-17
+     - A bar of a tenth of the margin on good_words (24 against 24) allowed
+       no change at all, and a 1.2 uV change in a held residue grows past
+       0.25 V within 18 iterations, so every cheaper run of the macro draws
+       a new chaotic path.
+     - high
+     - The tenth-of-margin bar holds for the figures that do not follow the
+       path. The whole-macro figures are fresh draws that must meet their
+       rows, and a change of simulator settings or bench alone must keep
+       the first five judged held residues within 0.1 mV.
+     - The comparison of both revisions in the design notes, section 1.17
+   * - DR-18
+     - One mismatch sample held the residue at 0.278 V after iteration 20
+       (limit 0.30 V) and one took its rarest decision in 17.5 % of
+       iterations (limit 15 %). The S/H had no offset budget, and a
+       decision share is one draw with about 3 % sigma.
+     - high
+     - 3-sigma budgets of +-15 mV for each comparator threshold, +-10 mV
+       for the residue stage and +-5 mV for the S/H, each measured in a
+       20-sample mismatch run of its block.
+     - ``make offsets`` (block mismatch runs, design notes section 2;
+       the S/H and residue stage miss their budgets and are listed in
+       ``signoff/pending``); the mismatch rows of ``macro``
+   * - DR-19
+     - A crossed case kept as a corner makes every locked row run there,
+       about 1.2 CPU hours more for each such corner.
+     - medium
+     - A crossed case is kept as a row of the project's own on a short
+       bench with ``at`` on a locked corner, or in a small configuration of
+       its own for crossed passives.
+     - ``make -j 3 crossed`` (design notes, section 3; the OTA and clock
+       cases that miss their block budgets are listed in
+       ``signoff/pending``)
+   * - DR-20
+     - The trim code was chosen on the schematic, and fast_hot sat 0.0047
+       above the bottom of the gain window, about one trim step.
+       Extraction adds coupling at the summing nodes, and 2 fF between a
+       summing node and the Cf plate moves G by about 0.005.
+     - medium
+     - After extraction the trim bench runs again at typical, its code is
+       committed, and map_gain runs at every corner.
+     - ``trim`` and ``map_gain`` on the extracted residue stage
+   * - DR-21
+     - The stability bench builds the residue loop from ota_core and its
+       cells, so it never reaches the drawn stage, and the stage's
+       schematic held wire loads inside cells that it shares with the S/H,
+       which LVS refuses.
+     - medium
+     - The drawn stage's schematic has no wire load, the S/H keeps its
+       own, and a figure of the project's own gives the extracted stage's
+       phase margin from its closed-loop response.
+     - The residue stage's LVS (``signoff/residue_stage.toml``); the
+       closed-loop phase-margin figure is not built yet and is listed in
+       ``signoff/pending``
+   * - DR-22
+     - A planted comparator fault that moves a threshold by 19 mV is
+       absorbed by the redundancy and by a model that fits the same
+       threshold, so no row fails.
+     - high
+     - A row of the project's own holds the model's fitted thresholds to
+       +-15 mV at every corner, and the model has no term for memory of an
+       earlier value, so a circuit fault that restores such memory shows in
+       the residue error.
+     - The model bench and its fault entries (not built yet; listed in
+       ``signoff/pending``)
+   * - DR-23
+     - An up reference switch driven by the down select shows only in
+       outer-branch decisions, which only the 244-cycle whole-macro run
+       sees, while a fault reruns its row at all four corners.
+     - medium
+     - Circuit faults are chosen among slips that a short bench sees, such
+       as a Cs unit left out, which map_gain reads.
+     - The fault entries (the layout fault is in
+       ``signoff/residue_stage.toml``; the others are listed in
+       ``signoff/pending``)
