@@ -24,7 +24,13 @@ MAGICRC      ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY   ?= $(or $(PYTHON_EXE),$(PYTHON))
 LAYOUT_FILES := layout/residue_stage.tcl layout/extblock.py
 
-layout: build/layout/residue_stage.gds
+layout: build/extracted/residue_stage_merged.spice
+
+# The drawing keeps every finger and dummy apart, so the extraction is
+# simulated with its parallel fingers merged (layout/merge_fingers.py).
+build/extracted/residue_stage_merged.spice: build/layout/residue_stage.gds layout/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml residue_stage
+	$(PYTHON) layout/merge_fingers.py build/extracted/residue_stage.spice $@
 
 build/layout/residue_stage.gds: $(LAYOUT_FILES)
 	rm -rf build/layout
