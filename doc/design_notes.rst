@@ -319,7 +319,33 @@ Vmim area cannot hold a cut, so the top plate would float. The trim units
 are drawn with cap_surround 0.03, which leaves 0.39 um of MIM around the
 cut (the deck asks for 0.36 um).
 
-1.20 OTA stage-1 stack at 125 C, and with fast resistors when cold
+1.20 Extracted netlist of the drawn stage
+----------------------------------------
+
+The layout draws every finger and every dummy as a device of its own, so
+Magic's netlist of the residue stage holds 374 PSP instances where the
+schematic holds about 110. The number of Newton iterations stayed the same
+(70,761 against 72,719 in 40 macro cycles at typical), but each iteration
+took 1.67 times the CPU time, which would have put the sign-off run over
+two hours. layout/merge_fingers.py therefore drops the 74 dummies, whose
+four terminals are one net, and merges the parallel fingers of each device
+into one instance with the summed width, junction areas and perimeters and
+ng fingers, as the schematic writes them, and the sign-off configurations
+take that netlist (``extracted``). Dropping the dummies alone left the
+settling error at slow_hot unchanged (0.0224 % against 0.0225 %), but the
+merged fingers moved it to 0.0384 % and the map gain at typical from
+1.97323 to 1.97333, so PSP's multi-finger model does not match the
+separate fingers exactly. The sign-off figures come from the merged
+netlist. After extraction the trim bench at typical (finger-by-finger
+netlist) estimated G = 1.9737 against a one-step 1.9732 at code 8
+(0.025 %) and chose code 6, which is committed. At code 6 the map gain
+reads 1.9869 at typical, so the drawn trim step is about 0.0068 in G per
+code, where the cap array's unit sizes give 0.00485 and the plan allows
+0.005. The procedure still picks the code from 0.00485, one code off
+here. Code 6 leaves the four corners between 1.9817 and 1.9879, inside
+1.970 to 1.995 (``signoff sim`` map_gain, merged extraction).
+
+1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
 
 The stage-1 output level is the stage-2 driver's Vgs, and it holds the
@@ -334,7 +360,7 @@ fix raises the stage-1 level by about 0.15 V through the stage-2 driver
 sizes and their replicas, and takes the cascode source level from a device
 that tracks Vdsat instead of rppd.
 
-1.21 Clock lead and non-overlap at fast, cold crossings
+1.22 Clock lead and non-overlap at fast, cold crossings
 -------------------------------------------------------
 
 The early lead is two plain gate delays and spreads 2.8 times from ff at
@@ -370,7 +396,7 @@ offset, 3.77 mV sigma in a DC run of the core (20 samples), which neither
 stage cancels, times about 1.3 in the S/H and 2.1 in the residue stage.
 Most of it comes from the 10/0.5 um stage-1 loads: at L = 2 um the same
 run gave 1.28 mV. Not mended yet. The fixes are longer stage-1 loads
-together with the stage-1 headroom fix of section 1.20, or offset
+together with the stage-1 headroom fix of section 1.21, or offset
 cancellation in each OTA's idle phase, when both of its inputs already sit
 at vcmi. Either changes the drawn residue stage.
 
@@ -400,4 +426,4 @@ clock phases   non-overlap             >= 1 ns    0.908 ns (ff, 1.32 V, -40 C), 
 The locked rows at these cases were not run, and no locked row of the
 stability bench (60 deg) fails. The OTA also misses its A0 budget at the
 locked slow_hot (70.0 dB) and fast_hot (65.6 dB). These cases are listed in
-``signoff/pending`` until sections 1.20 and 1.21 are mended.
+``signoff/pending`` until sections 1.21 and 1.22 are mended.
