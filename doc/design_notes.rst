@@ -252,43 +252,45 @@ last revision took 503 accepted timepoints and 2,453 Newton iterations,
 of serial events, the rising edge (clock generator, latch reset, phi1,
 reference selects, about 80 points) and the falling edge (phi1 end, phi2,
 CMFB refresh, comparator strobe and regeneration, about 100 points). No
-edge in them moved much faster than its load needed, and merging none of
-them was found. The remaining points were set by the 1 ns largest step. The
-following table gives the settings that were tried on the same window.
+edge was found that moved much faster than its load needs or that could be
+merged with another. The remaining points were set by the 1 ns largest
+step. The following table gives the settings that were tried on the same
+window.
 
 ==============================================  ==========  ==========  =================
 settings (reltol 1e-4 in all)                    points      iterations  first five residues
 ==============================================  ==========  ==========  =================
 gear, xtrtol 7, 1 ns (last revision)             503         2,453       reference
-trap, xtrtol 7, 2 ns                             349         1,772       not compared
+trap, xtrtol 7, 2 ns                             349         1,772       within 3 uV
 gear, xtrtol 20, 5 ns                            305         about 1,650 within 11 uV
 trap, xtrtol 20, 2 ns                            237         1,274       within 4 uV
 trap, xtrtol 20, 5 ns                            212         1,228       within 1 uV
 trap, xtrtol 50, 5 ns                            141         about 850   40 uV off, gain 0.0002 low
 ==============================================  ==========  ==========  =================
 
-Every setting with xtrtol 20 stopped with 'timestep too small' in whole
-runs. Two kinds of stop were found. With a largest step of 5 to 10 ns the
-run stopped on the first step after a clock edge that followed a long
-step, with trap and with gear, whether or not the logic's outputs reached
-the circuit. Without any XSPICE device, or with the adc_bridge of clk alone
-or of the other inputs alone, the same 0.5 us ran through. With a 2
-ns step it stopped 3.0 to 4.0 ns after a falling clk edge at typical
-(18.3 us), slow_cold (7.5 us) and fast_hot (17.3 us). There the saved time
-points show the cause: on the comparators' strobe delay, a smooth RC ramp,
-the step grows to 530 ps, and the next step spans the strobe, the latch's
-regeneration and the SR latch at once. The likely mechanism, not
-confirmed inside ngspice, is that the latch nodes have almost no
-conductance in the linearisation over so long a step, an iterate runs to
-voltages at which the PSP model overflows, and every retry at a smaller
-step starts from that iterate, so the step falls to delmin with 'cause
-unrecorded'. Raising the Newton limit of a time point (itl4 = 200) left the
-iteration count unchanged, so steps that fail to converge are rare between
-stops. A 4 times faster strobe RC took 5 % fewer iterations. The mixed-signal decks therefore run trap with
-xtrtol 7 and a 2 ns largest step. The circuit-level ways to keep the step
-short before the latch fires (a faster strobe ramp, or fast gates between
-the ramp and the latch) change the comparator's timing and were not made.
-The bar of half the CPU time per cycle is not met.
+Two kinds of 'timestep too small' stop were found with xtrtol 20. With a
+largest step of 5 to 10 ns the run stopped on the first step after a clock
+edge that followed a long step, with trap and with gear, whether or not the
+logic's outputs reached the circuit. Without any XSPICE device, or with the
+adc_bridge of clk alone or of the other inputs alone, the same 0.5 us ran
+through. In whole runs with trap and a 2 ns step it stopped 3.0 to 4.0 ns
+after a falling clk edge at typical (18.3 us), slow_cold (7.5 us) and
+fast_hot (17.3 us). There the saved time points show the cause: on the
+comparators' strobe delay, a smooth RC ramp, the step grows to 530 ps, and
+the next step spans the strobe, the latch's regeneration and the SR latch
+at once. The likely mechanism, not confirmed inside ngspice, is that the
+latch nodes have almost no conductance in the linearisation over so long a
+step, an iterate runs to voltages at which the PSP model overflows, and
+every retry at a smaller step starts from that iterate, so the step falls
+to delmin with 'cause unrecorded'. Raising the Newton limit of a time point
+(itl4 = 200) left the iteration count unchanged, so steps that fail to
+converge are rare between stops. A 4 times faster strobe RC took 5 % fewer
+iterations. The mixed-signal decks therefore run trap with xtrtol 7 and a 2
+ns largest step, which ran the whole macro at all four corners (schematic).
+The circuit-level ways to keep the step short before the latch fires (a
+faster strobe ramp, or fast gates between the ramp and the latch) change
+the comparator's timing and were not made. The bar of half the CPU time per
+cycle is not met.
 
 1.18 Wiring of the drawn residue stage
 --------------------------------------
@@ -325,25 +327,26 @@ cut (the deck asks for 0.36 um).
 The layout draws every finger and every dummy as a device of its own, so
 Magic's netlist of the residue stage holds 374 PSP instances where the
 schematic holds about 110. The number of Newton iterations stayed the same
-(70,761 against 72,719 in 40 macro cycles at typical), but each iteration
-took 1.67 times the CPU time, which would have put the sign-off run over
-two hours. layout/merge_fingers.py therefore drops the 74 dummies, whose
-four terminals are one net, and merges the parallel fingers of each device
-into one instance with the summed width, junction areas and perimeters and
-ng fingers, as the schematic writes them, and the sign-off configurations
-take that netlist (``extracted``). Dropping the dummies alone left the
-settling error at slow_hot unchanged (0.0224 % against 0.0225 %), but the
-merged fingers moved it to 0.0384 % and the map gain at typical from
-1.97323 to 1.97333, so PSP's multi-finger model does not match the
-separate fingers exactly. The sign-off figures come from the merged
-netlist. After extraction the trim bench at typical (finger-by-finger
-netlist) estimated G = 1.9737 against a one-step 1.9732 at code 8
-(0.025 %) and chose code 6, which is committed. At code 6 the map gain
-reads 1.9869 at typical, so the drawn trim step is about 0.0068 in G per
-code, where the cap array's unit sizes give 0.00485 and the plan allows
-0.005. The procedure still picks the code from 0.00485, one code off
-here. Code 6 leaves the four corners between 1.9817 and 1.9879, inside
-1.970 to 1.995 (``signoff sim`` map_gain, merged extraction).
+(70,761 against 72,719 in 40 macro cycles at typical, two runs side by
+side), but each iteration took about 1.7 times the CPU time, which by the
+same counts would have put the sign-off run near its two-hour limit.
+layout/merge_fingers.py therefore drops the 74 dummies, whose four
+terminals are one net, and merges the parallel fingers of each device into
+one instance with the summed width, junction areas and perimeters and ng
+fingers, as the schematic writes them, and the sign-off configurations take
+that netlist (``extracted``). Dropping the dummies alone left the settling
+error at slow_hot unchanged (0.0224 % against 0.0225 %), but the merged
+fingers moved it to 0.0384 % and the map gain at typical from 1.97323 to
+1.97333, so PSP's multi-finger model does not match the separate fingers
+exactly. The sign-off figures come from the merged netlist. After
+extraction the trim bench at typical (finger-by-finger netlist) estimated G
+= 1.9737 against a one-step 1.9732 at code 8 (0.025 %) and chose code 6,
+which is committed. At code 6 the map gain reads 1.9869 at typical, so the
+drawn trim step is about 0.0068 in G per code, where the cap array's unit
+sizes give 0.00485 and the plan allows 0.005. The procedure still picks the
+code from 0.00485, one code off here. Code 6 leaves the four corners
+between 1.9817 and 1.9879, inside 1.970 to 1.995 (``signoff sim`` map_gain,
+merged extraction).
 
 1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
