@@ -242,6 +242,20 @@ error by at most 0.00023 % and supply rejection by at most 0.0104 mV, and
 the Newton iterations of the ten corner runs fell from 1,104,600 to
 596,200.
 
+In the sign-off run on the extracted stage, the operating point of the
+third supply-rejection mismatch sample did not converge (gmin, source and
+transient stepping all ended in NaN), so that row gave no value and is
+listed in ``signoff/pending``. At time zero phi2 is high and both
+comparators' latches are evaluating, so each has two operating points.
+Holding their latch and SR nodes in the state of a middle decision as well
+was tried and not kept: it left the map gain at typical, slow_cold and
+fast_hot unchanged to 0.00001 but moved it at slow_hot from 1.9857 to
+1.9882 and the settling error there from 0.0173 % to 0.0236 % (extracted,
+``signoff sim``). One cycle before the first judged cycle is then not
+enough at slow_hot, where the operating point needs ngspice's transient
+fallback, and the start of these benches must be revisited (pending
+settled_start).
+
 1.17 Cost of the runs with the logic, and their stops
 -----------------------------------------------------
 

@@ -32,83 +32,126 @@ the input select.
 
 ## 2. Results
 
-The figures below come from transistor-level schematic simulation with
-estimated wire loads (no block is drawn yet). They were made by one
-sign-off run, `.ci/run` in a fresh clone, which runs `signoff run
-signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
-mismatch samples. That run was of the revision before this one, whose
-supply-rejection deck ran at trtol 20 and stopped on NaN at fast_hot. The
-supply-rejection figures below come from `signoff sim` runs of this
-revision's deck, which runs at trtol 7 (design notes, section 1.14). The
-stability and start-up benches drive their own phases, so the clock
-generator does not enter them. The model, the logic flow and the drawn
-residue stage are not built yet, so their rows are open in
-`signoff/pending`.
+The residue stage is drawn in Magic and checked with the kit's KLayout DRC
+deck and signoff's LVS. Its C-only extraction, with the parallel fingers
+of each device merged (design notes, section 1.20), replaces its schematic
+in every deck. The other blocks are schematics with estimated wire loads.
+The figures below were made by one sign-off run, `.ci/run` in a fresh
+clone of revision 4189b96, which runs `signoff run` on
+`signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
+mismatch samples, and on `signoff/residue_stage.toml`. The stability and
+start-up benches drive their own phases and build the OTA loops from
+ota_core and its cells, so their figures are schematic. The model and the
+logic flow are not built yet, so their rows are open in `signoff/pending`.
+In that run the operating point of the third supply-rejection mismatch
+sample did not converge, so its row is open as well (design notes,
+section 1.16). That run ended SIGNOFF FAIL for this one row, and the row
+was listed in `signoff/pending` after it; the run was not repeated with
+the row listed. The residue stage's own run ended SIGNOFF PASS.
 
-| row | limit | typical | slow_cold | slow_hot | fast_hot | bench |
-|---|---|---|---|---|---|---|
-| map gain (trim code 8) | 1.970 to 1.995 | 1.9793 | 1.9802 | 1.9779 | 1.9747 | map_gain |
-| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0011 % | 0.0004 % | not a row | settling |
-| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.180 mV | 0.325 mV | 0.163 mV | 0.139 mV | supply_rejection |
-| the same, five mismatch samples at typical | <= 2 mV rms | 0.22 to 0.29 mV | | | | supply_rejection |
-| residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability |
-| S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability |
-| worst common-mode loop margin | >= 45 deg | 85.1 | 87.7 | 84.4 | 82.3 | stability |
-| OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.7 mV | 4.6 mV | 10.0 mV | startup |
-| logic bench failures | 0 | 0 | | | | logic_bench |
-| unknown logic outputs after reset | 0 | 0 | | | | logic_reset |
+| row | limit | typical | slow_cold | slow_hot | fast_hot | bench | view |
+|---|---|---|---|---|---|---|---|
+| map gain (trim code 6) | 1.970 to 1.995 | 1.9869 | 1.9879 | 1.9857 | 1.9818 | map_gain | extracted stage |
+| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0088 % | 0.0173 % | not a row | settling | extracted stage |
+| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.374 mV | 0.350 mV | 0.425 mV | 0.413 mV | supply_rejection | extracted stage |
+| the same, five mismatch samples at typical | <= 2 mV rms | 0.452 to 0.533 mV; sample 3 gave no value (pending) | | | | supply_rejection | extracted stage |
+| residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability | schematic |
+| S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability | schematic |
+| worst common-mode loop margin | >= 45 deg | 85.0 | 87.6 | 84.4 | 82.3 | stability | schematic |
+| OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.7 mV | 4.5 mV | 10.0 mV | startup | schematic |
+| logic bench failures | 0 | 0 | | | | logic_bench | RTL |
+| unknown logic outputs after reset | 0 | 0 | | | | logic_reset | RTL |
 
 The whole macro with its logic, 200 iterations from the synchronised
-release (macro bench), gave the following figures. The mismatch columns
-give the least and the greatest of the five samples at typical.
+release (macro bench), gave the following figures, which are fresh draws
+of a chaotic path (design notes, section 1.17). The mismatch column gives
+the least and the greatest of the five samples at typical.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch | bench |
 |---|---|---|---|---|---|---|---|
 | good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | 24 in each | macro |
-| largest held residue | <= 0.49 V | 0.239 V | 0.244 V | 0.245 V | 0.246 V | 0.245 to 0.278 V | macro |
-| largest held residue after iteration 20 | <= 0.30 V | 0.239 V | 0.244 V | 0.245 V | 0.246 V | 0.243 to 0.278 V | macro |
-| share of the rarest decision | >= 15 % | 28.5 % | 27.5 % | 23.5 % | 22.5 % | 17.5 to 27 % | macro |
-| power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.15 mW | 1.24 mW | 1.80 mW | | macro |
-| trim gain estimate against one-step gain | <= 0.1 % | 0.047 % | | | | | trim |
+| largest held residue | <= 0.49 V | 0.246 V | 0.247 V | 0.246 V | 0.246 V | 0.243 to 0.278 V | macro |
+| largest held residue after iteration 20 | <= 0.30 V | 0.246 V | 0.247 V | 0.246 V | 0.246 V | 0.243 to 0.278 V | macro |
+| share of the rarest decision | >= 15 % | 27 % | 25.5 % | 26.5 % | 27 % | 18.5 to 25 % | macro |
+| power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.14 mW | 1.24 mW | 1.79 mW | 1.40 to 1.60 mW | macro |
+| trim gain estimate against one-step gain | <= 0.1 % | 0.026 % | | | | | trim |
 
-The trim procedure estimated G = 1.9803 from the 16 conversions against a
-one-step gain of 1.9793 in the same run, and chose code 8, which is the
-committed code.
+The residue stage alone (`signoff/residue_stage.toml`, extracted) gave the
+following figures.
 
-The following runs cover review findings that no locked row reads. They
-were made on the revision before the OTAs' idle-phase reset (design notes,
-section 1.15) and were not repeated on this one.
-
-| run | figure | result |
+| figure | limit | result |
 |---|---|---|
-| switch_ron, slow_cold | worst tgate on-resistance, 0.35 to 0.85 V | 822 Ohm (budget 1 kOhm) |
-| switch_ron, slow_cold | nswitch at 0.35 V, pswitch at 0.85 V | 499 Ohm, 538 Ohm |
-| recovery, typical | residue in driven mode at 0.45 V, then largest residue 30 to 60 iterations after the change to autonomous mode | 0.449 V, then 0.205 V (limit 0.30 V) |
+| DRC, kit's KLayout deck | 0 errors | 0 errors |
+| LVS against circuits/residue_stage.sp | match | match |
+| area | | 63,202 um2 (137.5 x 454.7 um) |
+| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0088 % |
+| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0173 % |
+| planted layout fault (a trim unit on the wrong bit) | caught | caught by LVS |
 
-The following table gives the wall time of each long testbench in that
-sign-off run, one ngspice thread for each corner, with eight simulations
-sharing the machine's eight cores for most of the run. The whole run took
-93 minutes.
+The trim bench, run once on the extracted stage at code 8 before this
+revision, estimated G = 1.9737 against a one-step gain of 1.9732 (0.025 %)
+and chose code 6, which is committed. The drawn trim step is about 0.0068
+per code, against 0.005 in the plan, and is listed in `signoff/pending`.
 
-| testbench | clock cycles | wall time for one corner |
+The block benches were also run outside CI at crossed conditions and in
+20-sample mismatch runs (`make -j 3 crossed`, `make offsets`, schematic).
+The tgate, comparator, coarse ADC, start-up and settling met their
+budgets at every crossing, and both comparator thresholds met their
+offset budget (11.4 and 10.9 mV worst of mean +- 3 sigma, budget 15 mV).
+The following table gives what missed a block budget. Each case is listed
+in `signoff/pending` and explained in the design notes, sections 1.21,
+1.22 and 2.
+
+| block | figure | budget | result |
+|---|---|---|---|
+| S/H | offset, worst of mean +- 3 sigma | 5 mV | 15.1 mV |
+| residue stage | residue-referred offset, the same | 10 mV | 24.0 mV |
+| OTA | A0 | >= 72 dB | 62.6 dB at ff, 1.08 V, 125 C; 65.6 dB at fast_hot |
+| OTA | margin above Vdsat at -40 C | >= 50 mV | 19 mV at ss, 1.08 V with bcs passives |
+| clock phases | early lead, non-overlap | >= 0.3 ns, >= 1 ns | 0.225 ns, 0.908 ns at ff, 1.32 V, -40 C |
+
+## 3. Run time
+
+The kit's PSP model takes about 12 us per transistor and Newton iteration
+here, so the cost of a run is its Newton iterations. The decks with the
+logic (macro, trim, recovery) run trap at xtrtol 7 with a 2 ns largest
+step, and the map-gain, settling and supply-rejection decks start from
+their settled levels (design notes, sections 1.16 and 1.17). The following
+table compares one clock cycle of the whole macro at typical with the
+decks of the last revision, both on the schematic, from `rusage` over
+iterations 1.05 to 5.05 us of two runs side by side, with one other
+simulation on the machine. The plan's bar of half the CPU time per cycle
+is not met.
+
+| decks | accepted points a cycle | Newton iterations a cycle | CPU a cycle |
+|---|---|---|---|
+| last revision (gear, xtrtol 7, 1 ns) | 503 | 2,453 | 10.8 s |
+| this revision (trap, xtrtol 7, 2 ns) | 349 | 1,772 | 7.9 s |
+
+The extraction keeps the iteration count of the schematic (70,761 against
+72,719 in the same window). Magic's finger-by-finger netlist took about 1.7
+times the CPU per iteration, which is why the fingers are merged.
+
+The following table gives each long bench's CPU time in the sign-off run
+above (ngspice's own time, one thread each, eight runs sharing the eight
+cores for most of the run).
+
+| testbench | clock cycles | CPU time for one run |
 |---|---|---|
-| map_gain | 28 | 194 to 225 s |
-| settling | 28 (two 500 ns phases) | 227 to 243 s |
-| supply_rejection (two runs) | 72 | 589 to 667 s at trtol 20; 766 to 840 s at trtol 7 in the later runs |
-| macro | 244 | 2217 to 2475 s (typical 2475 s) |
-| trim | 229 | 2452 s |
+| macro | 244 | 2,043 to 2,243 s (401,000 to 444,000 Newton iterations) |
+| trim | 229 | 2,043 s (428,000) |
+| supply_rejection (two runs) | 42 | 529 to 592 s (111,000 to 123,000) |
+| map_gain | 10 | 79 to 95 s (16,100 to 18,400) |
+| settling | 12 (two 500 ns phases) | 88 to 95 s (18,200 to 20,100) |
 
-The plan allows 6 minutes for the whole-macro run on one core. A run took
-2,200 to 2,500 s here with eight runs sharing the eight cores, so the
-budget is missed by a factor of six to seven. Nearly all of the time is
-device evaluation: the kit's PSP model takes about 12 us per transistor and
-Newton iteration here (a chain of 200 inverters, 400 transistors, gave 4.8
-ms an iteration), and the macro has 413 transistors (169 of them in the
-coarse ADC). The decks with the logic run at trtol 7 with a 1 ns largest
-step, because looser settings stopped on NaN (design notes, sections 1.6,
-1.12 and 1.14).
+The runs that print `rusage` took 27,100 CPU seconds in the sign-off
+(macro 19,600, trim 2,040, supply rejection 4,890, map gain and settling
+530); the stability and start-up runs and the residue stage's own settling
+runs print none. `.ci/run` took 4,457 s (74 minutes) of wall time on 8
+cores, against the plan's 60 minutes, because ten long runs on eight cores
+take two rounds of about 2,200 s each.
 
-## 3. Use
+## 4. Use
 
 Two commands cover normal work. The first runs the whole macro with its
 logic at the typical corner and prints its figures; the second runs the
@@ -119,21 +162,33 @@ tests and then the sign-off of every configuration in `signoff/`.
 
 `make check` is what CI runs (`.ci/run` installs what it needs first). It
 needs the sign-off command `signoff`, which judges every row of the
-specification over the corners, and ngspice 45 with d_cosim, Icarus Verilog
-and Verilator. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. `SIGNOFF OPEN` means that every failing item is listed in
-`signoff/pending`, which CI prints, and is not a sign-off.
+specification over the corners, and ngspice 45 with d_cosim, Icarus
+Verilog, Verilator, Magic and KLayout. Only a last line of `SIGNOFF PASS`
+from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
+item is listed in `signoff/pending`, which CI prints, and is not a
+sign-off.
 
-## 4. Contents
+The following make targets serve the layout and the runs outside CI.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the residue stage into build/layout/residue_stage.gds, extracts it and merges its fingers (part of `make build`) |
+| `make layout-picture` | remakes doc/residue_stage_layout.png |
+| `make -j 3 crossed` | the block benches at the crossed corners, figures in build/signoff/crossed/figures.txt |
+| `make offsets` | the 20-sample mismatch runs of the comparators, the S/H and the residue stage |
+| `make review-runs` | switch on-resistance at slow_cold and recovery from a driven conversion |
+
+## 5. Contents
 
 The following table lists where each part lives.
 
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, sizes explained beside the devices |
+| layout/ | the residue stage's Magic drawing script, the EXTBlock and finger-merging steps, the plot script |
 | rtl/ | the logic in SystemVerilog, and its make rules |
 | benches/ | ngspice testbenches, one per row group, and their stimuli |
-| ataxic_dither/ | the trim procedure, the waveform measurements and the stimulus generator |
+| ataxic_dither/ | the trim procedure, the waveform and offset measurements and the stimulus generator |
 | tests/ | tests of the measurements and the trim procedure, logic testbenches |
-| signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review record, design notes |
+| signoff/ | sign-off configurations of the macro and the residue stage, locked limits, pending list |
+| doc/ | design review record, design notes, layout plot |
