@@ -21,6 +21,7 @@ import sys
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
 class NetlistError(Exception):
@@ -67,7 +68,7 @@ def parse_mos(line):
 
 def merge(text):
     """The netlist text with fingers merged and dummies dropped."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in logical_lines(text):
         device = parse_mos(line)
         if device is None:
@@ -81,13 +82,12 @@ def merge(text):
             groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate,
                            "bulk": bulk, "model": model, "parameters": parameters,
                            "sums": dict.fromkeys(SUMMED, 0.0), "fingers": 0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         swapped = drain != group["drain"]
         for field in SUMMED:
-            source_field = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(field, field)
-            group["sums"][field] += value(parameters[source_field if swapped else field])
+            read = SWAPPED.get(field, field) if swapped else field
+            group["sums"][field] += value(parameters[read])
         group["fingers"] += 1
 
     lines = []
