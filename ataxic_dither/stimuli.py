@@ -94,7 +94,12 @@ def square_points(first, levels):
             if base > end:
                 break
             cycle += 1
-    return [(0.0, square_value(0.0, windows[0][2]))] + points
+
+    # The supply stays at its mean until the square's first edge, so the
+    # operating point is found at the supply of the settled levels.
+    first_edge = next(index for index, ((_, before), (_, after))
+                      in enumerate(zip(points, points[1:])) if before != after)
+    return [(0.0, 0)] + [(time, 0) for time, _ in points[:first_edge + 1]] + points[first_edge + 1:]
 
 
 def square_value(time, anchor):

@@ -213,6 +213,17 @@ def test_square_moves_an_eighth_period_each_level():
     assert np.allclose(steps, 0.125, atol=1e-3)
 
 
+def test_square_starts_at_the_mean_supply():
+    points = stimuli.square_points(benches.SUPPLY_FIRST_EDGE, benches.SUPPLY_LEVELS)
+    values = [value for _, value in points]
+    first_edge = next(index for index, value in enumerate(values) if value)
+    assert points[0] == (0.0, 0)
+    assert 0 < points[first_edge - 1][0] < 30e-9
+    assert abs(values[first_edge]) == 1
+    assert points[first_edge][0] - points[first_edge - 1][0] == pytest.approx(stimuli.SQUARE_EDGE)
+    assert set(values[first_edge:]) == {-1, 1}
+
+
 # ---------------------------------------------------------------- trim
 
 def ideal_conversion(level, gain, reference=0.5):
