@@ -35,6 +35,7 @@ cphi2eb phi2eb 0 0.08p
 * Started from rest (uic) because the operating point of the phase loop
 * does not converge at slow_cold. Every figure comes from 195 ns on.
 tran 50p 420n uic
+rusage all
 
 let half = v(dvdd)[0]/2
 let low = v(dvdd)[0]/10
