@@ -7,29 +7,32 @@
 + phi1r phi1rb phi1i phi1ib dvdd vss
 
 * --------------------------------------------------------------- delay taps
-* Each phase runs from the later of its two taps to the earlier one, so the
-* early copies end on clk itself and the late copies end one lead later.
-xlead1_n      clk_n      clk        vss           vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u    $ first stage of the lead
-xlead1_p      clk_n      clk        dvdd          dvdd sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u    $ twice the NMOS
-xlead2_n      late1      clk_n      vss           vss  sg13_lv_nmos w=1u    l=0.3u   ng=1 as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u    $ long channel, end of phase 1 lead
-xlead2_p      late1      clk_n      dvdd          dvdd sg13_lv_pmos w=3.5u  l=0.4u   ng=1 as=1.19p   ad=1.19p   ps=7.68u    pd=7.68u    $ long channel, end of phase 2 lead; wide for the ramp and late gates
-xlate2_n      late2      late1      vss           vss  sg13_lv_nmos w=1.5u  l=0.25u  ng=1 as=0.51p   ad=0.51p   ps=3.68u    pd=3.68u    $ drives ramp1 and the late phase 2 gate
-xlate2_p      late2      late1      dvdd          dvdd sg13_lv_pmos w=3u    l=0.13u  ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ twice the NMOS
+* The early copies end on clk and clk_n. The late copies end on late1 and
+* late2, one lead later, and the next phase starts on enable1 or enable2.
+* Both the lead and the gap are an rppd into gate capacitance, and both
+* ramps start from clk_n, so the lead comes out of the gap instead of adding
+* to it. Plain gate delays spread about 2.8 times over the corners.
+xlead1_n      clk_n      clk        vss           vss  sg13_lv_nmos w=2u    l=0.13u  ng=1 as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u    $ drives both ramps and the phase 2e gate
+xlead1_p      clk_n      clk        dvdd          dvdd sg13_lv_pmos w=4u    l=0.13u  ng=1 as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u    $ twice the NMOS
+xlead_res     clk_n      lead_ramp  vss                rppd         w=0.5u  l=8u    b=0 $ about 4.3 kOhm, sets the lead
+xlead_cap_n   vss        lead_ramp  vss           vss  sg13_lv_nmos w=3u    l=1u     ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ 3 um2 gate, on for the upper part of each edge
+xlead_cap_p   dvdd       lead_ramp  dvdd          dvdd sg13_lv_pmos w=1u    l=1u     ng=1 as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u    $ 1 um2 gate, evens the two edges
+xlead_sense_n late1      lead_ramp  vss           vss  sg13_lv_nmos w=6u    l=0.13u  ng=1 as=2.04p   ad=2.04p   ps=12.68u   pd=12.68u   $ wide, so its trip adds little delay at 1.08 V and -40 C
+xlead_sense_p late1      lead_ramp  dvdd          dvdd sg13_lv_pmos w=12u   l=0.13u  ng=2 as=4.08p   ad=2.28p   ps=25.36u   pd=12.76u   $ twice the NMOS
+xlate2_n      late2      late1      vss           vss  sg13_lv_nmos w=2.5u  l=0.13u  ng=1 as=0.85p   ad=0.85p   ps=5.68u    pd=5.68u    $ drives the late phase 2 gate
+xlate2_p      late2      late1      dvdd          dvdd sg13_lv_pmos w=5u    l=0.13u  ng=1 as=1.7p    ad=1.7p    ps=10.68u   pd=10.68u   $ twice the NMOS
 
 * -------------------------------------------------------- non-overlap delay
-* A phase starts once the other phase's late tap has fallen through an
-* rppd into a PMOS gate capacitor. The capacitor only turns on below
-* dvdd - |Vtp| and the NMOS-heavy sense inverter trips near Vtn, so the
-* ramp waits longest at the fast corner. This holds the gap within 1.05 to
-* 1.35 ns where plain gate delays spread twofold.
-xgap2_r       late1      ramp2      vss                rppd         w=0.5u  l=15.3u b=0 $ about 8.0 kOhm, start of phase 2
-xgap2_c       dvdd       ramp2      dvdd          dvdd sg13_lv_pmos w=2u    l=4u     ng=1 as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u    $ 8 um2 gate, off until ramp2 falls past |Vtp|
-xsense2_n     enable2    ramp2      vss           vss  sg13_lv_nmos w=5u    l=0.13u  ng=1 as=1.7p    ad=1.7p    ps=10.68u   pd=10.68u   $ five times the PMOS for a trip point near Vtn
-xsense2_p     enable2    ramp2      dvdd          dvdd sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u    $ weak side of the skewed sense inverter
-xgap1_r       late2      ramp1      vss                rppd         w=0.5u  l=15u b=0 $ about 7.8 kOhm, start of phase 1
-xgap1_c       dvdd       ramp1      dvdd          dvdd sg13_lv_pmos w=2u    l=4u     ng=1 as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u    $ as gap2_c
-xsense1_n     enable1    ramp1      vss           vss  sg13_lv_nmos w=5u    l=0.13u  ng=1 as=1.7p    ad=1.7p    ps=10.68u   pd=10.68u   $ as sense2_n
-xsense1_p     enable1    ramp1      dvdd          dvdd sg13_lv_pmos w=1u    l=0.13u  ng=1 as=0.34p   ad=0.34p   ps=2.68u    pd=2.68u    $ as sense2_p
+* The NMOS capacitor holds the falling ramp and the PMOS one the rising
+* ramp, sized so that both phases get the same gap through the extra
+* enable2 inverter.
+xgap_res      clk_n      gap_ramp   vss                rppd         w=0.5u  l=16.2u b=0 $ about 8.5 kOhm, sets the gap
+xgap_cap_n    vss        gap_ramp   vss           vss  sg13_lv_nmos w=5.5u  l=2u     ng=1 as=1.87p   ad=1.87p   ps=11.68u   pd=11.68u   $ 11 um2 gate
+xgap_cap_p    dvdd       gap_ramp   dvdd          dvdd sg13_lv_pmos w=3u    l=2u     ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ 6 um2 gate
+xgap_sense_n  enable1    gap_ramp   vss           vss  sg13_lv_nmos w=6u    l=0.13u  ng=1 as=2.04p   ad=2.04p   ps=12.68u   pd=12.68u   $ wide for a fast enable edge into 22 um of gates
+xgap_sense_p  enable1    gap_ramp   dvdd          dvdd sg13_lv_pmos w=12u   l=0.13u  ng=2 as=4.08p   ad=2.28p   ps=25.36u   pd=12.76u   $ twice the NMOS
+xenable2_n    enable2    enable1    vss           vss  sg13_lv_nmos w=3u    l=0.13u  ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ drives the phase 2 gates
+xenable2_p    enable2    enable1    dvdd          dvdd sg13_lv_pmos w=6u    l=0.13u  ng=1 as=2.04p   ad=2.04p   ps=12.68u   pd=12.68u   $ twice the NMOS
 
 * ------------------------------------------------------------------- select
 xsel_n        sel_n      sel        vss           vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 as=0.17p   ad=0.17p   ps=1.68u    pd=1.68u    $ static, minimum size
@@ -89,8 +92,8 @@ xphi2b_p      phi2b      phi2       dvdd          dvdd sg13_lv_pmos w=36u   l=0.
 cw_clk_n      clk_n      vss 2f
 cw_late1      late1      vss 4f
 cw_late2      late2      vss 3f
-cw_ramp1      ramp1      vss 1f
-cw_ramp2      ramp2      vss 1f
+cw_lead_ramp  lead_ramp  vss 1f
+cw_gap_ramp   gap_ramp   vss 1f
 cw_enable1    enable1    vss 3f
 cw_enable2    enable2    vss 3f
 cw_sel_n      sel_n      vss 2f
