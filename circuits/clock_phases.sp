@@ -29,7 +29,7 @@ xlate2_p      late2      late1      dvdd          dvdd sg13_lv_pmos w=5u    l=0.
 xgap_res      clk_n      gap_ramp   vss                rppd         w=0.5u  l=16.2u b=0 $ about 8.5 kOhm, sets the gap
 xgap_cap_n    vss        gap_ramp   vss           vss  sg13_lv_nmos w=5.5u  l=2u     ng=1 as=1.87p   ad=1.87p   ps=11.68u   pd=11.68u   $ 11 um2 gate
 xgap_cap_p    dvdd       gap_ramp   dvdd          dvdd sg13_lv_pmos w=3u    l=2u     ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ 6 um2 gate
-xgap_sense_n  enable1    gap_ramp   vss           vss  sg13_lv_nmos w=6u    l=0.13u  ng=1 as=2.04p   ad=2.04p   ps=12.68u   pd=12.68u   $ wide for a fast enable edge into 22 um of gates
+xgap_sense_n  enable1    gap_ramp   vss           vss  sg13_lv_nmos w=6u    l=0.13u  ng=1 as=2.04p   ad=2.04p   ps=12.68u   pd=12.68u   $ wide for a fast enable edge into 25 um of gates
 xgap_sense_p  enable1    gap_ramp   dvdd          dvdd sg13_lv_pmos w=12u   l=0.13u  ng=2 as=4.08p   ad=2.28p   ps=25.36u   pd=12.76u   $ twice the NMOS
 xenable2_n    enable2    enable1    vss           vss  sg13_lv_nmos w=3u    l=0.13u  ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ drives the phase 2 gates
 xenable2_p    enable2    enable1    dvdd          dvdd sg13_lv_pmos w=6u    l=0.13u  ng=1 as=2.04p   ad=2.04p   ps=12.68u   pd=12.68u   $ twice the NMOS
