@@ -7,11 +7,12 @@
 + phi1r phi1rb phi1i phi1ib dvdd vss
 
 * --------------------------------------------------------------- delay taps
-* The early copies end on clk and clk_n. The late copies end on late1 and
-* late2, one lead later, and the next phase starts on enable1 or enable2.
-* Both the lead and the gap are an rppd into gate capacitance, and both
-* ramps start from clk_n, so the lead comes out of the gap instead of adding
-* to it. Plain gate delays spread about 2.8 times over the corners.
+* The early copies end on clk and clk_n, the late copies one lead later on
+* late1 and late2, and the next phase starts on enable1 or enable2. The lead
+* and the gap are each an rppd into gate capacitance, which spreads far less
+* than plain gate delays (2.8 times over the corners). Both ramps start on
+* clk_n, so the largest gap, from an early copy, is the gap ramp alone and
+* the lead is taken out of it instead of being added.
 xlead1_n      clk_n      clk        vss           vss  sg13_lv_nmos w=2u    l=0.13u  ng=1 as=0.68p   ad=0.68p   ps=4.68u    pd=4.68u    $ drives both ramps and the phase 2e gate
 xlead1_p      clk_n      clk        dvdd          dvdd sg13_lv_pmos w=4u    l=0.13u  ng=1 as=1.36p   ad=1.36p   ps=8.68u    pd=8.68u    $ twice the NMOS
 xlead_res     clk_n      lead_ramp  vss                rppd         w=0.5u  l=8u    b=0 $ about 4.3 kOhm, sets the lead
@@ -23,9 +24,9 @@ xlate2_n      late2      late1      vss           vss  sg13_lv_nmos w=2.5u  l=0.
 xlate2_p      late2      late1      dvdd          dvdd sg13_lv_pmos w=5u    l=0.13u  ng=1 as=1.7p    ad=1.7p    ps=10.68u   pd=10.68u   $ twice the NMOS
 
 * -------------------------------------------------------- non-overlap delay
-* The NMOS capacitor holds the falling ramp and the PMOS one the rising
-* ramp, sized so that both phases get the same gap through the extra
-* enable2 inverter.
+* The NMOS capacitor slows the start of the falling ramp and the PMOS one
+* that of the rising ramp. Their split gives both phases the same gap in
+* spite of the extra enable2 inverter.
 xgap_res      clk_n      gap_ramp   vss                rppd         w=0.5u  l=16.2u b=0 $ about 8.5 kOhm, sets the gap
 xgap_cap_n    vss        gap_ramp   vss           vss  sg13_lv_nmos w=5.5u  l=2u     ng=1 as=1.87p   ad=1.87p   ps=11.68u   pd=11.68u   $ 11 um2 gate
 xgap_cap_p    dvdd       gap_ramp   dvdd          dvdd sg13_lv_pmos w=3u    l=2u     ng=1 as=1.02p   ad=1.02p   ps=6.68u    pd=6.68u    $ 6 um2 gate
