@@ -8,10 +8,13 @@ The layout draws every finger, and every dummy, as a device of its own, so
 Magic's extraction of the residue stage holds 374 PSP instances where the
 schematic holds about 110, and a simulation evaluates each of them at every
 Newton iteration. Fingers that share model, gate, bulk, length and the
-pair of diffusion nets are one multi-finger device: their widths, junction
-areas and perimeters are summed and ng counts them. A dummy, whose four
-terminals are one net, carries no current and is dropped. Every other line,
-the wiring capacitors above all, is kept as it is.
+pair of diffusion nets become one instance of one finger with a multiplier
+m: the finger's width, and its junction areas and perimeters averaged over
+the fingers. A multi-finger device (ng) is not the same to PSP as separate
+fingers, and moved the settling error of the drawn stage, so m is used. A
+dummy, whose four terminals are one net, carries no current and is
+dropped. Every other line, the wiring capacitors above all, is kept as it
+is.
 
 Usage: python3 layout/merge_fingers.py EXTRACTED MERGED
 """
@@ -84,6 +87,8 @@ def merge(text):
                            "sums": dict.fromkeys(SUMMED, 0.0), "fingers": 0}
             out.append(key)
         group = groups[key]
+        if value(parameters["w"]) != value(group["parameters"]["w"]):
+            raise NetlistError(f"fingers of unequal width in: {line}")
         swapped = drain != group["drain"]
         for field in SUMMED:
             read = SWAPPED.get(field, field) if swapped else field
@@ -98,11 +103,12 @@ def merge(text):
         group = groups[item]
         fields = [group["name"], group["drain"], group["gate"], group["source"], group["bulk"],
                   group["model"]]
+        fingers = group["fingers"]
         for key, text in group["parameters"].items():
             if key in SUMMED:
-                text = f"{group['sums'][key]:.6g}"
+                text = f"{group['sums'][key] / fingers:.6g}"
             fields.append(f"{key}={text}")
-        fields.append(f"ng={group['fingers']}")
+        fields.append(f"m={fingers}")
         lines.append(" ".join(fields))
     return "\n".join(lines) + "\n"
 

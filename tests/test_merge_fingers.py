@@ -25,15 +25,24 @@ def parameters(fields):
     return dict(field.split("=") for field in fields[6:])
 
 
-def test_parallel_fingers_add_up():
-    text = HEAD + finger("X0", "a", "b", "c", "vss") + finger("X1", "a", "b", "c", "vss") + TAIL
+def test_parallel_fingers_become_one_finger_times_m():
+    text = HEAD + finger("X0", "a", "b", "c", "vss", ad="1p", as_="2p") \
+        + finger("X1", "a", "b", "c", "vss", ad="3p", as_="6p") \
+        + finger("X2", "a", "b", "c", "vss", ad="2p", as_="4p") + TAIL
     (merged,) = devices(mf.merge(text))
     p = parameters(merged)
     assert merged[:6] == ["X0", "a", "b", "c", "vss", "sg13_lv_nmos"]
-    assert float(p["w"]) == pytest.approx(5e-6)
+    assert float(p["w"]) == pytest.approx(2.5e-6)
     assert float(p["ad"]) == pytest.approx(2e-12)
     assert float(p["as"]) == pytest.approx(4e-12)
-    assert p["ng"] == "2" and p["l"] == "0.5u"
+    assert p["m"] == "3" and p["l"] == "0.5u" and "ng" not in p
+
+
+def test_fingers_of_unequal_width_fail():
+    text = HEAD + finger("X0", "a", "b", "c", "vss") + finger("X1", "a", "b", "c", "vss", w="3u") \
+        + TAIL
+    with pytest.raises(mf.NetlistError):
+        mf.merge(text)
 
 
 def test_a_swapped_finger_adds_its_areas_to_the_right_nets():
@@ -41,8 +50,8 @@ def test_a_swapped_finger_adds_its_areas_to_the_right_nets():
         + finger("X1", "c", "b", "a", "vss", ad="10p", as_="20p") + TAIL
     (merged,) = devices(mf.merge(text))
     p = parameters(merged)
-    assert float(p["ad"]) == pytest.approx(21e-12)
-    assert float(p["as"]) == pytest.approx(12e-12)
+    assert float(p["ad"]) == pytest.approx(10.5e-12)
+    assert float(p["as"]) == pytest.approx(6e-12)
 
 
 def test_different_gates_lengths_or_bulks_stay_apart():
@@ -63,7 +72,7 @@ def test_dummies_are_dropped_and_other_lines_kept():
 def test_continuation_lines_are_read():
     text = HEAD + "X0 a b c vss sg13_lv_pmos ad=1p pd=3u\n+ as=2p ps=4u w=1u l=0.3u\n" + TAIL
     (merged,) = devices(mf.merge(text))
-    assert parameters(merged)["ng"] == "1"
+    assert parameters(merged)["m"] == "1"
 
 
 @pytest.mark.parametrize("line", [
