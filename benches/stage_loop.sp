@@ -109,6 +109,9 @@ rs2n  shn_load s2n 10meg
 es2p  s2p xsh.xota.ctrl2 vcm vbp2 1
 es2n  s2n xsh.xota.ctrl2 vcm vbp2 1
 
+* starting point near the settled stage
+.nodeset v(resp)=0.6 v(resn)=0.6 v(xres.xota.x1p)=0.38 v(xres.xota.x1n)=0.38
+
 .control
 op
 echo "operating point: residue out $&v(resp) $&v(resn), x1 $&v(xres.xota.x1p), summing node $&v(xres.sump), vcmi $&v(vcmi)"
