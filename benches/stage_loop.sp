@@ -84,11 +84,11 @@ choldn holdn 0 20f
 * With the phases static, the summing nodes and the common-mode sense nodes
 * of both OTAs have no DC path of their own. Each summing node goes to vcmi
 * through 100 MOhm, whose zero with the summing node's 1 pF lies near
-* 2 kHz, three decades below the fit band. Each ctrl node is held through
-* 10 MOhm from its outputs in series with the level that the refresh caps
-* store (ref_out - ref_ctrl). At 10 MOhm the gate and junction leakage at
-* 125 C moves the operating point by a few mV at most, and it is far above
-* the impedance that the Miller caps give a stage-1 output above 1 MHz.
+* 2 kHz, three decades below the fit band, and leakage at 125 C moves it by
+* under 8 mV. Each ctrl node is held through 10 MOhm from its outputs in
+* series with the level that the refresh caps store (ref_out - ref_ctrl),
+* which keeps the outputs within 3 mV of vcm. 10 MOhm is far above the
+* impedance that the Miller caps give a stage-1 output above 1 MHz.
 rsump xres.sump vcmi 100meg
 rsumn xres.sumn vcmi 100meg
 rr1p  xres.xota.x1p r1p 10meg
