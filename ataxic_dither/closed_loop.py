@@ -22,9 +22,9 @@ generalized approach to feedback amplifiers, 1974), the response is then
 with real Hinf and c. The fit runs from a thirtieth to three quarters of
 the -3 dB frequency, above the DC paths of the floating nodes and below
 the far poles and zeros (switch resistances, the right-half-plane zero),
-which the two-pole loop leaves out. The damping of the fitted pole pair gives the
-phase margin of the two-pole loop (Gray, Hurst, Lewis and Meyer, Analysis
-and Design of Analog Integrated Circuits, 5th ed., section 9.4):
+which the two-pole loop leaves out. The damping of the fitted pole pair
+gives the phase margin of the two-pole loop (Gray, Hurst, Lewis and Meyer,
+Analysis and Design of Analog Integrated Circuits, 5th ed., section 9.4):
 
     PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2))
 
@@ -131,11 +131,11 @@ def fit_pole_pair(frequency, response):
     scale = 2 * np.pi * math.sqrt(frequency[0] * frequency[-1])
     s, response = s / scale, response / np.mean(np.abs(response))
 
-    # A coarse grid, then finer grids around the best point. The residual
-    # has a long diagonal valley in natural frequency and damping, where a
-    # search along one axis at a time stops short of the minimum.
-    reference = 2 * np.pi * frequency[-1] / (BAND_HIGH * scale)
-    low_n, high_n = np.log(reference * np.array(NATURAL_RANGE))
+    # The coarse grid spans the whole range, because the residual can hold a
+    # second, distant valley where a search from one start point settles.
+    # Finer grids then close in on the best point.
+    corner = 2 * np.pi * frequency[-1] / (BAND_HIGH * scale)
+    low_n, high_n = np.log(corner * np.array(NATURAL_RANGE))
     low_d, high_d = DAMPING_RANGE
     for level in range(ZOOM_LEVELS):
         naturals = np.linspace(low_n, high_n, GRID)
