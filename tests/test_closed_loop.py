@@ -19,8 +19,9 @@ IDEAL_GAIN = -0.99
 
 def two_pole_loop(margin_deg, crossover_hz=55e6, dc_gain=1000.0):
     """Loop gain A0 / ((1 + s/p1)(1 + s/p2)) with the given phase margin."""
-    second = 2 * math.pi * crossover_hz * math.tan(math.radians(margin_deg))
-    first = 2 * math.pi * crossover_hz * math.hypot(1, 2 * math.pi * crossover_hz / second) / dc_gain
+    crossover = 2 * math.pi * crossover_hz
+    second = crossover * math.tan(math.radians(margin_deg))
+    first = crossover * math.hypot(1, crossover / second) / dc_gain
     return lambda s: dc_gain / ((1 + s / first) * (1 + s / second))
 
 
@@ -106,6 +107,7 @@ def test_a_record_that_starts_too_high_fails(tmp_path):
 
 def test_decreasing_frequency_fails(tmp_path):
     path = tmp_path / "reversed.dat"
-    path.write_text(" frequency real_part imaginary_part\n 2e6 -0.99 0\n 1e6 -0.99 0\n 3e6 -0.99 0\n")
+    rows = [" frequency real_part imaginary_part", " 2e6 -0.99 0", " 1e6 -0.99 0", " 3e6 -0.99 0"]
+    path.write_text("\n".join(rows) + "\n")
     with pytest.raises(LoopError):
         closed_loop.read_response(path)
