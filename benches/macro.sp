@@ -43,16 +43,16 @@ rinn inn_source inn 200
 * ---------------------------------------------------------------- analysis
 * The run starts from zero node voltages with the supplies on (uic), like a
 * power-up, because the latches have no single operating point. trap
-* takes a quarter fewer Newton iterations here than gear. The largest step
-* of 5 ns only sets the step between the clock edges (design notes,
-* section 1.17).
+* takes a quarter fewer Newton iterations here than gear, and a 2 ns
+* largest step about a tenth fewer timepoints than 1 ns. Longer steps and
+* a higher trtol stop the run (design notes, section 1.17).
 .option method=trap
 .control
 save clk v(xdut.shp) v(xdut.shn) dec_up dec_dn word_valid
 + word7 word6 word5 word4 word3 word2 word1 word0
 + avdd dvdd vrefp vrefn vcm iref vavdd#branch vdvdd#branch
 + vvrefp#branch vvrefn#branch vvcm#branch
-tran 0.5n 24.45u 0 5n uic
+tran 0.5n 24.45u 0 2n uic
 rusage all
 
 * power over the 200 judged iterations, edges 35 to 234

@@ -39,13 +39,13 @@ rinn inn_source inn 200
 * ---------------------------------------------------------------- analysis
 * The run starts from zero node voltages with the supplies on (uic), like a
 * power-up, because the latches have no single operating point. trap
-* takes a quarter fewer Newton iterations here than gear. The largest step
-* of 5 ns only sets the step between the clock edges (design notes,
-* section 1.17).
+* takes a quarter fewer Newton iterations here than gear, and a 2 ns
+* largest step about a tenth fewer timepoints than 1 ns. Longer steps and
+* a higher trtol stop the run (design notes, section 1.17).
 .option method=trap
 .control
 save clk inp inn v(xdut.shp) v(xdut.shn) dec1 dec0 dec_first
-tran 0.5n $&stop_time 0 5n uic
+tran 0.5n $&stop_time 0 2n uic
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 let level = v(inp) - v(inn)
