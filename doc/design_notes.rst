@@ -269,7 +269,8 @@ CMFB refresh, comparator strobe and regeneration, about 100 points). No
 edge was found that moved much faster than its load needs or that could be
 merged with another. The remaining points were set by the 1 ns largest
 step. The following table gives the settings that were tried on the same
-window.
+window. The last three rows were run on the drawn stage's extraction, the
+others on the schematic.
 
 ==============================================  ==========  ==========  =================
 settings (reltol 1e-4 in all)                    points      iterations  first five residues
@@ -280,6 +281,8 @@ gear, xtrtol 20, 5 ns                            305         about 1,650 within 
 trap, xtrtol 20, 2 ns                            237         1,274       within 4 uV
 trap, xtrtol 20, 5 ns                            212         1,228       within 1 uV
 trap, xtrtol 50, 5 ns                            141         about 850   40 uV off, gain 0.0002 low
+trap, xmu 0.45, xtrtol 20, 5 ns                  209         1,218       11 uV from row 2
+trap, xtrtol 7, 2 ns, clock of section 1.22      360         1,851       new circuit
 ==============================================  ==========  ==========  =================
 
 Two kinds of 'timestep too small' stop were found with xtrtol 20. With a
@@ -303,8 +306,32 @@ iterations. The mixed-signal decks therefore run trap with xtrtol 7 and a 2
 ns largest step, which ran the whole macro at all four corners (schematic).
 The circuit-level ways to keep the step short before the latch fires (a
 faster strobe ramp, or fast gates between the ramp and the latch) change
-the comparator's timing and were not made. The bar of half the CPU time per
-cycle is not met.
+the comparator's timing and were not made.
+
+A third attempt damped trap. With undamped trap the saved points before a
+stop alternate in sign by 10 to 50 uV from one point to the next on clk
+(50 Ohm into 20 fF), the decisions and the latch nodes, which is trap's
+ringing on nodes whose time constant is far below the step. On the drawn
+stage, trap with xtrtol 20 and a 5 ns step stopped 3.4 ns after the
+falling clk edge at 1.503 us (typical), with the step at 0.26 to 0.49 ns
+on the strobe ramp just before. Two more inverters between the strobe
+ramp and the strobe gate moved that stop to 2.503 us, at the same place in
+the cycle. ngspice's xmu, which blends trap towards backward Euler, let
+the same deck run through 5.05 us at 0.45, 0.4 and 0.3, and xmu = 0.45
+took 209 points and 1,218 iterations a cycle, half the last revision's,
+with the first five judged residues within 11 uV of the trap, xtrtol 7,
+2 ns decks. Whole runs at these settings, with the clock generator of
+section 1.22 in place, still stopped: at slow_hot 4.0 ns after a falling
+clk edge (5.40 us), on the strobe again, and at fast_hot 0.31 ns after one
+(10.00 us), where the logic's sel output changes. At xtrtol 7 and 2 ns,
+xmu = 0.45 saved nothing (1,850 against 1,851 iterations a cycle). The
+decks keep trap, xtrtol 7 and a 2 ns step, and every deck takes KLU,
+which saves about 5 % of CPU time at equal iterations. With the clock
+generator of section 1.22 a cycle at typical takes 360 points and 1,851
+iterations, 0.75 of the last revision. The bar of half the CPU time per
+cycle is not met after these three attempts. What is left is in the
+circuits: the clock generator's serial edges take about 130 of the points
+of a cycle, and the latch must not fire inside a long step.
 
 1.18 Wiring of the drawn residue stage
 --------------------------------------
@@ -346,13 +373,17 @@ side), but each iteration took about 1.7 times the CPU time, which by the
 same counts would have put the sign-off run near its two-hour limit.
 layout/merge_fingers.py therefore drops the 74 dummies, whose four
 terminals are one net, and merges the parallel fingers of each device into
-one instance with the summed width, junction areas and perimeters and ng
-fingers, as the schematic writes them, and the sign-off configurations take
-that netlist (``extracted``). Dropping the dummies alone left the settling
-error at slow_hot unchanged (0.0224 % against 0.0225 %), but the merged
-fingers moved it to 0.0384 % and the map gain at typical from 1.97323 to
-1.97333, so PSP's multi-finger model does not match the separate fingers
-exactly. The sign-off figures come from the merged netlist. After
+one instance, and the sign-off configurations take that netlist
+(``extracted``). Dropping the dummies alone left the settling error at
+slow_hot unchanged (0.0224 % against 0.0225 %). The first merge wrote each
+device as the schematic does, with the summed width, junction areas and
+perimeters and ng fingers, and that moved the settling error to 0.0384 %
+and the map gain at typical from 1.97323 to 1.97333, because PSP does not
+take an ng-finger device as the same as its separate fingers. The merge
+now writes one finger, with its width and its averaged junction areas and
+perimeters, times m. At code 6 and slow_hot the stage settling error then
+reads 0.0228 % against 0.0234 % from Magic's finger-by-finger netlist and
+0.0173 % from the ng form (``signoff sim`` stage_settling, extracted). After
 extraction the trim bench at typical (finger-by-finger netlist) estimated G
 = 1.9737 against a one-step 1.9732 at code 8 (0.025 %) and chose code 6,
 which is committed. At code 6 the map gain reads 1.9869 at typical, so the
@@ -380,13 +411,65 @@ that tracks Vdsat instead of rppd.
 1.22 Clock lead and non-overlap at fast, cold crossings
 -------------------------------------------------------
 
-The early lead is two plain gate delays and spreads 2.8 times from ff at
-1.32 V and -40 C (0.225 ns, budget 0.3 ns) to slow_hot (0.638 ns), and the
-rppd gap falls to 0.908 ns there and to 0.978 ns at tt with bcs resistors
-(budget 1 ns, schematic, clock_timing). Lengthening the lead devices by 1.4
-gave a lead of 0.297 to 0.917 ns but a largest gap of 2.21 ns at slow_hot,
-because that gap is timed from an early copy. Not mended yet. The lead
-needs a compensated delay like the gap.
+The early lead was two plain gate delays and spread 2.8 times, from 0.225
+ns at ff, 1.32 V and -40 C (budget 0.3 ns) to 0.68 ns at slow_hot. The gap
+fell to 0.908 ns there and to 0.978 ns at tt with bcs resistors (budget 1
+ns). The gap was timed from the late copy's end, so the largest gap was the
+gap plus the lead. Lengthening the lead devices by 1.4 therefore gave a
+lead of 0.297 to 0.917 ns but a largest gap of 2.21 ns at slow_hot. The
+lead is now an rppd of about 4.3 kOhm into 4 um2 of MOS gate, and the gap
+an rppd of about 8.5 kOhm into 17 um2. Both are driven from clk_n and
+sensed by 6/12 um inverters. The largest gap is then the gap ramp alone,
+and the smallest is that less the lead. Over the four corners and the
+seven crossings of ``make crossed``, clock_timing gave a smallest gap of
+1.056 ns (tt, bcs), a largest of 1.924 ns (slow_cold) and a lead of 0.339
+ns (ff, 1.32 V, -40 C) to 0.593 ns (slow_cold), schematic. The slower gap
+ramp costs about 7 % more timepoints. With a 2 ns largest step the bench
+takes 311 accepted points and 1,477 Newton iterations per cycle at typical,
+against 291 and 1,332. The map-gain deck at typical took 19,251 iterations
+against 18,078, and the map gain moved from 1.98689 to 1.98692 (extracted
+stage).
+
+1.23 Sensing a slow ramp at mid-rail
+------------------------------------
+
+A gap ramp sensed by a balanced 3/6 um inverter spread 1.4 times. At ss,
+1.08 V and -40 C the inverter has almost no overdrive at mid-rail, so its
+edge into 25 um of phase gates came 607 ps after the ramp's midpoint,
+against 227 ps at ff, 1.32 V and -40 C (clock_timing, schematic). Widening
+both sense inverters to 6/12 um brought the gap's spread to about 1.3
+times. Keeping the old gap ramps, driven from the late taps, with the new
+lead gave 0.864 to 1.361 ns and was dropped.
+
+1.24 Phase margin of the drawn residue stage
+--------------------------------------------
+
+The stability bench builds the residue loop from ota_core and lumped
+capacitors, so it cannot read the extraction. The stage_loop bench holds
+the drawn stage in its amplify phase with up selected, drives vrefp and
+vrefn in antiphase, loads the stage with the S/H and the coarse ADC, and
+fits a two-pole loop to the closed-loop response (ataxic_dither/
+closed_loop.py). A plain two-pole fit read 70.7 deg at typical and 64.6
+deg at fast_hot on the schematic, 3.4 and 3.1 deg below the margin found
+by breaking the loop at the OTA gates in the same deck (74.1 and 67.7 deg,
+diagnostic decks, not committed). The reference pins reach the OTA output
+directly through Cs and Cf, about 0.06 of the ideal gain at crossover, and
+the fit read this as excess phase. The fit now carries that feedthrough
+as a capacitive term and ends at three quarters of the -3 dB frequency.
+It then reads 73.7 and 67.5 deg on the schematic, against 75.3 and 69.5
+deg from the stability bench, whose lumped load and wire estimates account
+for the rest (``signoff sim``, schematic).
+
+On the extraction (ng-finger merge of section 1.20) the figure is 67.2,
+67.2, 65.7 and 61.9 deg at typical, slow_cold, slow_hot and fast_hot,
+against 67.7, 69.0, 66.8 and 62.1 deg from the broken loop (``signoff
+sim`` stage_loop, extracted). The extraction therefore costs the loop
+about 6 deg at typical and fast_hot. Magic's netlist holds 131 to 147 fF
+of wire on the stage-1 outputs and 146 to 176 fF on the outputs, where the
+stability bench estimates 10 and 20 fF with 50 fF of route. The stage
+meets the 60 deg row with 1.9 deg to spare at fast_hot, but it misses the
+OTA's 70 deg budget in the residue stage at every corner. This is not
+mended.
 
 2. Block offsets
 ================
@@ -426,9 +509,10 @@ Each block's shortest bench ran once at ff, 1.08 V, 125 C; ff, 1.32 V,
 -j 3 crossed``, schematic; the passives corners are in
 ``benches/crossed/crossed_passives.toml``). Under ``--at`` the corner
 parameter vdd_digital does not follow vdd, so the supply crossings set
-both. The tgate, comparator, coarse ADC, start-up and settling met their
-budgets at every crossing. The following table gives the figures that
-missed a block budget.
+both. The tgate, comparator, coarse ADC, clock phases, start-up and
+settling met their budgets at every crossing, the clock phases after the
+change of section 1.22, when clock_timing was run again alone. The
+following table gives the figures that missed a block budget.
 
 =============  ======================  =========  =============================================
 block          figure                  budget     failing cases
@@ -436,11 +520,9 @@ block          figure                  budget     failing cases
 OTA            A0                      >= 72 dB   62.6 dB (ff, 1.08 V, 125 C), 66.4 dB (ff, wcs)
 OTA            residue phase margin    >= 70 deg  69.1 deg (ff, 1.08 V, 125 C)
 OTA            margin above Vdsat      >= 50 mV   37 mV (ff, 1.32 V, -40 C), 19 mV (ss, bcs)
-clock phases   early lead              >= 0.3 ns  0.225 ns (ff, 1.32 V, -40 C), 0.282 ns (ss, 1.32 V, -40 C)
-clock phases   non-overlap             >= 1 ns    0.908 ns (ff, 1.32 V, -40 C), 0.978 ns (tt, bcs)
 =============  ======================  =========  =============================================
 
 The locked rows at these cases were not run, and no locked row of the
 stability bench (60 deg) fails. The OTA also misses its A0 budget at the
 locked slow_hot (70.0 dB) and fast_hot (65.6 dB). These cases are listed in
-``signoff/pending`` until sections 1.21 and 1.22 are mended.
+``signoff/pending`` until section 1.21 is mended.

@@ -195,9 +195,9 @@ otherwise.
      - A crossed case is kept as a row of the project's own on a short
        bench with ``at`` on a locked corner, or in a small configuration of
        its own for crossed passives.
-     - ``make -j 3 crossed`` (design notes, section 3; the OTA and clock
-       cases that miss their block budgets are listed in
-       ``signoff/pending``)
+     - ``make -j 3 crossed`` (design notes, section 3; the clock phases
+       meet their budgets after section 1.22, and the OTA cases that miss
+       theirs are listed in ``signoff/pending``)
    * - DR-20
      - The trim code was chosen on the schematic, and fast_hot sat 0.0047
        above the bottom of the gain window, about one trim step.
@@ -216,9 +216,10 @@ otherwise.
      - The drawn stage's schematic has no wire load, the S/H keeps its
        own, and a figure of the project's own gives the extracted stage's
        phase margin from its closed-loop response.
-     - The residue stage's LVS (``signoff/residue_stage.toml``); the
-       closed-loop phase-margin figure is not built yet and is listed in
-       ``signoff/pending``
+     - The residue stage's LVS and its row stage_stability on the
+       stage_loop bench (``signoff/residue_stage.toml``, design notes
+       section 1.24; the extracted stage misses the OTA's 70 deg budget,
+       listed in ``signoff/pending``)
    * - DR-22
      - A planted comparator fault that moves a threshold by 19 mV is
        absorbed by the redundancy and by a model that fits the same
