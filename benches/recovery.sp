@@ -45,8 +45,11 @@ rinn inn_source inn 200
 * power-up, because the latches have no single operating point. trap
 * takes a quarter fewer Newton iterations here than gear, and a 2 ns
 * largest step about a tenth fewer timepoints than 1 ns. Longer steps and
-* a higher trtol stop the run (design notes, section 1.17).
-.option method=trap
+* a higher trtol stop the run (design notes, section 1.17). KLU takes
+* about 5 % less CPU time than the default solver. Only the decks that
+* start under uic take it, because its operating point of the map-gain
+* deck failed where the default solver's converged.
+.option method=trap klu
 .control
 save clk mode v(xdut.shp) v(xdut.shn)
 tran 0.5n 13u 0 2n uic
