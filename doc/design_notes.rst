@@ -325,8 +325,12 @@ section 1.22 in place, still stopped: at slow_hot 4.0 ns after a falling
 clk edge (5.40 us), on the strobe again, and at fast_hot 0.31 ns after one
 (10.00 us), where the logic's sel output changes. At xtrtol 7 and 2 ns,
 xmu = 0.45 saved nothing (1,850 against 1,851 iterations a cycle). The
-decks keep trap, xtrtol 7 and a 2 ns step, and every deck takes KLU,
-which saves about 5 % of CPU time at equal iterations. With the clock
+decks keep trap, xtrtol 7 and a 2 ns step. They also take KLU, which
+saved about 5 % of CPU time at equal iterations (two runs side by side).
+The decks that find an operating point keep the default solver, because
+with KLU the map-gain deck's operating point at typical failed in gmin
+stepping, source stepping and the transient fallback, where the default
+solver's converged in dynamic gmin stepping. With the clock
 generator of section 1.22 a cycle at typical takes 360 points and 1,851
 iterations, 0.75 of the last revision. The bar of half the CPU time per
 cycle is not met after these three attempts. What is left is in the
