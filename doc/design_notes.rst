@@ -407,10 +407,29 @@ and A0 falls to 70.0 dB at slow_hot, 65.6 dB at fast_hot and 62.6 dB at
 ff, 1.08 V, 125 C against the 72 dB budget (schematic, ota_gain). At -40 C
 the load's Vds is the 10 uA rppd drop of the bias block, which bcs
 resistors take from 0.177 to 0.146 V, leaving 19 mV of the 50 mV margin at
-ss, 1.08 V (ota_headroom, crossed passives). Not mended yet. The proposed
-fix raises the stage-1 level by about 0.15 V through the stage-2 driver
-sizes and their replicas, and takes the cascode source level from a device
-that tracks Vdsat instead of rppd.
+ss, 1.08 V (ota_headroom, crossed passives). Not mended in this revision.
+
+A redesign of the core was drawn and simulated on the schematic, but it is
+not in this revision, because its extraction has not been through the
+sign-off benches and its start levels were estimated, not read from a run.
+Its stage-1 loads are 40/2 um per side (16 times the area at the same W/L),
+half on vbn1 and half steered by ctrl1, and the cascode gate comes from a
+0.27/0.5 um diode at 10 uA instead of an rppd drop. On the schematic this
+gave a margin above Vdsat of 92.9 mV at ss, 1.08 V, -40 C with bcs passives
+and 53.4 mV at ff, 1.32 V, -40 C, and a residue-referred offset of 8.41 mV
+and an S/H offset of 6.87 mV (worst of mean +- 3 sigma, 20 samples, budgets
+10 and 5 mV). A0 stayed short at 125 C: 68.7 dB at slow_hot, 67.5 dB at
+fast_hot and 64.1 dB at ff, 1.08 V, 125 C. Raising the stage-1 level
+through narrower driver fingers, the fix first proposed here, lowered A0
+at every corner (61.4 to 64.1 dB at ff, 1.08 V, 125 C), because the input
+pair left saturation and the driver's gm fell, and dropping the stage-1
+cascode gave 70.1 dB at typical. At 125 C the tail node is vcmi + Vsg,
+about 0.61 V at ff, and after the input pair's 0.21 V the cascode and the
+load, at about 0.2 V of Vdsat each, do not fit. A vcmi that follows the
+PMOS threshold, so that the tail stays near 0.72 V, is the next fix. With a
+quarter of the load steered instead of half, the residue OTA locked at
+start-up at slow_cold with its outputs 472 mV high. The worst common-mode
+loop margin fell from 82 to 88 deg to 51 to 59 deg (limit 45 deg).
 
 1.22 Clock lead and non-overlap at fast, cold crossings
 -------------------------------------------------------
@@ -499,10 +518,12 @@ theirs by about 3 and 2.4 times. The cause is the OTA core's own input
 offset, 3.77 mV sigma in a DC run of the core (20 samples), which neither
 stage cancels, times about 1.3 in the S/H and 2.1 in the residue stage.
 Most of it comes from the 10/0.5 um stage-1 loads: at L = 2 um the same
-run gave 1.28 mV. Not mended yet. The fixes are longer stage-1 loads
-together with the stage-1 headroom fix of section 1.21, or offset
-cancellation in each OTA's idle phase, when both of its inputs already sit
-at vcmi. Either changes the drawn residue stage.
+run gave 1.28 mV. Not mended in this revision. The redesigned core of
+section 1.21, with 40/2 um loads, gave 0.94 mV sigma in the same kind of
+DC run and the figures given there, but the S/H's sigma came out about 2.1
+times the core's instead of 1.3, which points to a second source of about
+1.5 mV sigma in the S/H outside the core, not yet isolated. Offset
+cancellation in the S/H's idle phase would cover it whatever it is.
 
 3. Crossed corners
 ==================
