@@ -397,6 +397,14 @@ code from 0.00485, one code off here. Code 6 leaves the four corners
 between 1.9817 and 1.9879, inside 1.970 to 1.995 (``signoff sim`` map_gain,
 merged extraction).
 
+With the fingers merged times m and the clock generator of section 1.22,
+the trim bench at typical and code 6 estimated G = 1.9864 against a
+one-step gain of 1.9868 (0.019 %) and chose code 7, which is committed.
+At code 7 the map gain reads 1.9808, 1.9819, 1.9797 and 1.9754 at
+typical, slow_cold, slow_hot and fast_hot (``signoff sim`` map_gain,
+extracted), so the step is about 0.006 per code here, and code 7 is
+nearer the 1.9825 target than code 6 by either step.
+
 1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
 
