@@ -331,9 +331,14 @@ The decks that find an operating point keep the default solver, because
 with KLU the map-gain deck's operating point at typical failed in gmin
 stepping, source stepping and the transient fallback, where the default
 solver's converged in dynamic gmin stepping. With the clock
-generator of section 1.22 a cycle at typical takes 360 points and 1,851
-iterations, 0.75 of the last revision. The bar of half the CPU time per
-cycle is not met after these three attempts. What is left is in the
+generator of section 1.22 and the extraction of section 1.20 a cycle at
+typical took 360 points, 1,844 iterations and 9.5 s of CPU time, against
+503 points, 2,453 iterations and 11.6 s for the last revision's deck and
+schematic (two runs side by side with two other simulations on the
+machine). That is 0.75 of the iterations but 0.82 of the CPU time,
+because the extraction's wiring capacitors and its nodes make each
+iteration dearer. The bar of half the CPU time per cycle is not met after
+these three attempts. What is left is in the
 circuits: the clock generator's serial edges take about 130 of the points
 of a cycle, and the latch must not fire inside a long step.
 
