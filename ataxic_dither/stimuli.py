@@ -7,9 +7,10 @@ and the settled levels that they start from.
 
 ``python3 -m ataxic_dither.stimuli`` rewrites benches/include/*_stimuli.sp
 and *_start.sp, which are committed. The clock of those benches is
-``pulse(0 vdd 50n 0.2n 0.2n 49.8n 100n)``, so rising edge n is at
-50 ns + n x 100 ns. sel and the pins change 20 ns into phi2 and stay steady
-through the phi1 that uses them.
+``pulse(vdd 0 0 0.2n 0.2n 49.8n 100n)``, so rising edge n is at
+50 ns + n x 100 ns. It is high at time zero, so the operating point is found
+in phi1, and falls at once. sel and the pins change 20 ns into phi2 and stay
+steady through the phi1 that uses them.
 """
 
 import sys
@@ -64,7 +65,8 @@ def steps_to_pwl(steps, ramp=EDGE):
     for time, value in steps[1:]:
         if value == current:
             continue
-        points.append((time, current))
+        if time > points[-1][0]:
+            points.append((time, current))
         points.append((time + ramp, value))
         current = value
     return points
@@ -183,10 +185,11 @@ def settling_stimuli():
         time += high + PERIOD / 2
     stop = falls[-1] + 40e-9
 
-    clock = [(0.0, 0)]
+    # phi1 with mid selected at the operating point, ended at once
+    clock = [(0.0, 1), (0.0, 0)]
     for rise_time, fall_time in zip(rises, falls):
         clock += [(rise_time, 1), (fall_time, 0)]
-    mid = [(0.0, 0)]
+    mid = [(0.0, 1), (0.0, 0)]
     for rise_time, fall_time in zip(rises, falls):
         mid += [(rise_time + SELECT_DELAY, 1), (fall_time - SELECT_EARLY, 0)]
 
@@ -218,91 +221,96 @@ def settling_stimuli():
 
 
 # ---------------------------------------------------------------- settled start
-# Levels at the end of phi2 in settled runs of the earlier map-gain bench
-# (28 cycles from zero), read 2 ns before edge 19, where every level had
-# stopped moving. The settling bench takes the same levels. A deck starts
-# from the table of its nearest corner, which its control block selects
-# through start_corner.
+# Levels 2 ns before the end of the phi1 of rising edge 39 in runs of the
+# map-gain bench from zero node voltages, with the pins at zero until then.
+# The settling bench takes the same levels. A deck starts from the table of
+# its nearest corner, which its control block selects through start_corner.
+#
+# The decks find their operating point in phi1, where both comparators'
+# latches are reset and only the SR latches keep a state. Started in phi2,
+# each evaluating latch and its floating input nodes had no single
+# solution, and where gmin stepping failed the transient fallback dropped
+# every held level.
 
 START_CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
 
 START_LEVELS = {
     "typical": {
-        "residue":     {"out": 0.60248, "x1": 0.38204, "ctrl1": 0.39378, "ctrl2": 0.61793,
-                        "tail": 0.71635, "z": 0.61752},
-        "sample_hold": {"out": 0.60264, "x1": 0.38235, "ctrl1": 0.39388, "ctrl2": 0.61731,
-                        "tail": 0.70281, "z": 0.61700},
-        "bias":        {"vbp": 0.63173, "vbp2": 0.61546, "vbn1": 0.39477, "vbn2": 0.38327,
-                        "vbnc": 0.59159, "vbn_cmp": 0.42610, "vcmi": 0.21100, "iref": 0.38630},
-        "hold_summing": 0.19720,
+        "supply":       1.20,
+        "bias":         {"vbp": 0.63175, "vbp2": 0.61543, "vbn1": 0.39477, "vbn2": 0.38326,
+                         "vbnc": 0.59144, "vbn_cmp": 0.42608, "vcmi": 0.21115, "iref": 0.38630},
+        "sample_hold":  {"x1": 0.38229, "ctrl1": 0.39381, "ctrl2": 0.61748, "tail": 0.71648,
+                         "z": 0.61712},
+        "residue":      {"x1": 0.38194, "ctrl1": 0.39385, "ctrl2": 0.61813, "tail": 0.70795,
+                         "z": 0.61771, "out": 0.59981, "summing": 0.20246},
     },
     "slow_cold": {
-        "residue":     {"out": 0.59889, "x1": 0.45505, "ctrl1": 0.46811, "ctrl2": 0.45751,
-                        "tail": 0.77671, "z": 0.46108},
-        "sample_hold": {"out": 0.59870, "x1": 0.45527, "ctrl1": 0.46824, "ctrl2": 0.45705,
-                        "tail": 0.76415, "z": 0.46069},
-        "bias":        {"vbp": 0.46494, "vbp2": 0.45848, "vbn1": 0.46959, "vbn2": 0.45656,
-                        "vbnc": 0.66531, "vbn_cmp": 0.48151, "vcmi": 0.21502, "iref": 0.44124},
-        "hold_summing": 0.20214,
+        "supply":       1.08,
+        "bias":         {"vbp": 0.46498, "vbp2": 0.45848, "vbn1": 0.46957, "vbn2": 0.45654,
+                         "vbnc": 0.66520, "vbn_cmp": 0.48148, "vcmi": 0.21505, "iref": 0.44124},
+        "sample_hold":  {"x1": 0.45507, "ctrl1": 0.46810, "ctrl2": 0.45746, "tail": 0.77672,
+                         "z": 0.46107},
+        "residue":      {"x1": 0.45467, "ctrl1": 0.46815, "ctrl2": 0.45816, "tail": 0.77274,
+                         "z": 0.46175, "out": 0.59836, "summing": 0.21098},
     },
     "slow_hot": {
-        "residue":     {"out": 0.59840, "x1": 0.38134, "ctrl1": 0.39533, "ctrl2": 0.47766,
-                        "tail": 0.72914, "z": 0.48176},
-        "sample_hold": {"out": 0.59838, "x1": 0.38168, "ctrl1": 0.39552, "ctrl2": 0.47708,
-                        "tail": 0.71576, "z": 0.48126},
-        "bias":        {"vbp": 0.49673, "vbp2": 0.47896, "vbn1": 0.39710, "vbn2": 0.38323,
-                        "vbnc": 0.60572, "vbn_cmp": 0.44644, "vcmi": 0.22428, "iref": 0.40655},
-        "hold_summing": 0.21054,
+        "supply":       1.08,
+        "bias":         {"vbp": 0.49679, "vbp2": 0.47897, "vbn1": 0.39704, "vbn2": 0.38319,
+                         "vbnc": 0.60566, "vbn_cmp": 0.44638, "vcmi": 0.22434, "iref": 0.40655},
+        "sample_hold":  {"x1": 0.38138, "ctrl1": 0.39530, "ctrl2": 0.47751, "tail": 0.72916,
+                         "z": 0.48171},
+        "residue":      {"x1": 0.38082, "ctrl1": 0.39537, "ctrl2": 0.47841, "tail": 0.72539,
+                         "z": 0.48255, "out": 0.59845, "summing": 0.22048},
     },
     "fast_hot": {
-        "residue":     {"out": 0.60909, "x1": 0.29333, "ctrl1": 0.30585, "ctrl2": 0.80745,
-                        "tail": 0.61957, "z": 0.80144},
-        "sample_hold": {"out": 0.61038, "x1": 0.29390, "ctrl1": 0.30595, "ctrl2": 0.80642,
-                        "tail": 0.60692, "z": 0.80059},
-        "bias":        {"vbp": 0.82795, "vbp2": 0.79934, "vbn1": 0.30625, "vbn2": 0.29476,
-                        "vbnc": 0.49866, "vbn_cmp": 0.36518, "vcmi": 0.20352, "iref": 0.32406},
-        "hold_summing": 0.19060,
+        "supply":       1.32,
+        "bias":         {"vbp": 0.82792, "vbp2": 0.79925, "vbn1": 0.30632, "vbn2": 0.29478,
+                         "vbnc": 0.49830, "vbn_cmp": 0.36520, "vcmi": 0.20367, "iref": 0.32406},
+        "sample_hold":  {"x1": 0.29401, "ctrl1": 0.30593, "ctrl2": 0.80649, "tail": 0.61975,
+                         "z": 0.80049},
+        "residue":      {"x1": 0.29370, "ctrl1": 0.30596, "ctrl2": 0.80713, "tail": 0.60380,
+                         "z": 0.80096, "out": 0.60176, "summing": 0.18740},
     },
 }
 
 
 def ota_start(levels, bias, path):
-    """An OTA in phi2: refresh pair b of stage 1 on its references, pair a and
-    the stage-2 pair joined to the sense caps.
-
-    The outputs, and the refresh plates that phi2 joins to them, are left
-    free. Held as well, they kept the operating point from converging at
-    slow_hot, and left free they settle within 3 mV of their levels.
-    """
+    """An OTA at the end of phi1: stage-1 refresh pair a on its references,
+    pair b joined to the sense caps, the stage-2 pair on its references."""
     nodes = [(f"{path}.{name}", levels["x1"]) for name in ("x1p", "x1n", "xcc.rzp", "xcc.rzn")]
     nodes += [(f"{path}.ctrl1", levels["ctrl1"]), (f"{path}.ctrl2", levels["ctrl2"]),
               (f"{path}.xcore.tail", levels["tail"]), (f"{path}.xcore.z", levels["z"])]
 
-    low = {"rap": levels["x1"], "ran": levels["x1"], "rca": levels["ctrl1"],
-           "rbp": bias["vbn2"], "rbn": bias["vbn2"], "rcb": bias["vbn1"]}
+    low = {"rap": bias["vbn2"], "ran": bias["vbn2"], "rca": bias["vbn1"],
+           "rbp": levels["x1"], "rbn": levels["x1"], "rcb": levels["ctrl1"]}
     nodes += [(f"{path}.xcm1.{name}", level) for name, level in low.items()]
-    nodes += [(f"{path}.xcm2.rc", levels["ctrl2"])]
+    nodes += [(f"{path}.xcm2.rc", bias["vbp2"])]
     return nodes
 
 
 def start_nodes(levels, top):
-    """(node, level) of the settled phi2 state at one corner."""
+    """(node, level) of the settled phi1 state at one corner."""
     bias = levels["bias"]
-    sample_hold, residue = f"{top}xsh", f"{top}xres"
+    sample_hold, residue, adc = f"{top}xsh", f"{top}xres", f"{top}xadc"
     nodes = [(f"{top}{name}", level) for name, level in bias.items() if name != "iref"]
     nodes += [("iref", bias["iref"])]
     nodes += [("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.6)]
 
-    held = levels["sample_hold"]["out"]
+    # S/H sampling, outputs shorted
     nodes += ota_start(levels["sample_hold"], bias, f"{sample_hold}.xota")
-    nodes += [(f"{sample_hold}.sum{side}", levels["hold_summing"]) for side in "pn"]
+    nodes += [(f"{sample_hold}.sum{side}", bias["vcmi"]) for side in "pn"]
 
-    # residue array sampling the S/H output, top plates on vcmi
+    # Residue stage amplifying. Its summing nodes float, so its outputs are
+    # held through the Cf plates as well, or the OTA's offset would take them
+    # to a rail in a mismatch sample.
     nodes += ota_start(levels["residue"], bias, f"{residue}.xota")
     for side in "pn":
-        nodes += [(f"{residue}.sum{side}", bias["vcmi"])]
-        nodes += [(f"{residue}.{plate}{side}", held) for plate in ("cs", "cf")]
-        nodes += [(f"{residue}.xcap_{side}.t{bit}", held) for bit in range(4)]
+        nodes += [(f"{residue}.sum{side}", levels["residue"]["summing"])]
+        nodes += [(f"{residue}.cf{side}", levels["residue"]["out"])]
+
+    # both comparators' SR latches on a middle decision
+    nodes += [(f"{adc}.up_q", 0.0), (f"{adc}.up_qb", levels["supply"]),
+              (f"{adc}.dn_q", 0.0), (f"{adc}.dn_qb", levels["supply"])]
     return nodes
 
 
@@ -321,7 +329,7 @@ def deck_name(node):
 
 
 def settled_start(bench, top):
-    """.ic lines of the settled phi2 state for each corner.
+    """.ic lines of the settled phi1 state for each corner.
 
     top: path of the macro's top level in the deck, 'xdut.' or ''.
     """

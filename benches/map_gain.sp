@@ -21,7 +21,9 @@ ravdd avdd_source avdd 0.5
 rdvdd dvdd_source dvdd 0.5
 
 * ---------------------------------------------------------------- clock and sel
-vclk clk_source 0 pulse(0 {vdd_digital} 50n 0.2n 0.2n 49.8n 100n)
+* High at time zero, so that the operating point is found in phi1, and
+* falling at once. The rising edges stay at 50 ns + n x 100 ns.
+vclk clk_source 0 pulse({vdd_digital} 0 0 0.2n 0.2n 49.8n 100n)
 rclk clk_source clk 50
 cclk clk 0 20f
 xsel sel_source sel dvdd 0 output_buffer
@@ -31,11 +33,12 @@ rinp inp_source inp 200
 rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
-* The latches have no operating point of their own, so the bias, the
-* references and the OTAs' inner nodes are held at the settled levels of
-* the nearest corner (.ic) while ngspice finds one. The run starts from it
-* and not from zero, which saves the 20 cycles that the common-mode loops
-* took to settle.
+* The operating point is found in phi1, where the comparators' latches
+* are reset. The bias, the references, the OTAs' inner nodes, the residue
+* stage's floating summing nodes and outputs, and the SR latches (on a
+* middle decision) are held at the settled levels of the nearest corner
+* (.ic) while ngspice finds it. The run starts from it and not from zero,
+* which saves the 20 cycles that the common-mode loops took to settle.
 .csparam start_supply = {vdd}
 .control
 * levels of the nearest corner

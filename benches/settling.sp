@@ -74,11 +74,12 @@ cresp resp 0 40f
 cresn resn 0 40f
 
 * ---------------------------------------------------------------- analysis
-* The latches have no operating point of their own, so the bias, the
-* references and the OTAs' inner nodes are held at the settled levels of
-* the nearest corner (.ic) while ngspice finds one. The run starts from it
-* and not from zero, which saves the 20 cycles that the common-mode loops
-* took to settle.
+* The operating point is found in phi1 with mid selected, where the
+* comparators' latches are reset. The bias, the references, the OTAs'
+* inner nodes, the residue stage's floating summing nodes and outputs, and
+* the SR latches are held at the settled levels of the nearest corner (.ic)
+* while ngspice finds it. The run starts from it and not from zero, which
+* saves the 20 cycles that the common-mode loops took to settle.
 .csparam start_supply = {vdd}
 .control
 * levels of the nearest corner

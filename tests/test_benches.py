@@ -224,6 +224,47 @@ def test_square_starts_at_the_mean_supply():
     assert set(values[first_edge:]) == {-1, 1}
 
 
+
+def pwl_points(text, name):
+    body = re.search(rf"^{name} \S+ \S+ pwl\((.*?)\)", text, re.S | re.M).group(1)
+    pairs = re.findall(r"([\d.]+)n \{([^}]*)\}", body)
+    return [(float(time), value) for time, value in pairs]
+
+
+@pytest.mark.parametrize("path", sorted(p for p in stimuli.OUTPUTS if "stimuli" in p))
+def test_pwl_times_rise_strictly(path):
+    text = stimuli.OUTPUTS[path]()
+    for name in re.findall(r"^(\w+) \S+ \S+ pwl\(", text, re.M):
+        times = [time for time, _ in pwl_points(text, name)]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+
+
+def test_settling_starts_in_phi1_with_mid_and_falls_at_once():
+    text = stimuli.settling_stimuli()
+    for name, level in (("vclk", "vdd_digital"), ("vmid", "vdd_digital"), ("vmidb", "0")):
+        points = pwl_points(text, name)
+        assert points[0] == (0.0, level), name
+        assert points[1][0] == pytest.approx(stimuli.EDGE * 1e9) and points[1][1] != level, name
+    rises = [time for (time, value), (_, before) in zip(pwl_points(text, "vclk")[1:], pwl_points(text, "vclk"))
+             if value == "vdd_digital" and before == "0"]
+    assert rises[0] == pytest.approx((stimuli.FIRST_RISE + stimuli.EDGE) * 1e9)
+
+
+@pytest.mark.parametrize("deck", ["benches/map_gain.sp", "benches/supply_rejection.sp"])
+def test_settled_decks_start_in_phi1(deck):
+    with open(deck) as handle:
+        clock = re.search(r"^vclk clk_source 0 pulse\(([^)]*)\)", handle.read(), re.M).group(1).split()
+    assert clock[:3] == ["{vdd_digital}", "0", "0"]
+    assert float(clock[3].rstrip("n")) + float(clock[5].rstrip("n")) == pytest.approx(stimuli.FIRST_RISE * 1e9)
+
+
+def test_settled_start_holds_a_middle_decision():
+    for corner in stimuli.START_CORNERS:
+        levels = dict(stimuli.start_nodes(stimuli.START_LEVELS[corner], "xdut."))
+        supply = stimuli.START_LEVELS[corner]["supply"]
+        assert levels["xdut.xadc.up_q"] == levels["xdut.xadc.dn_q"] == 0
+        assert levels["xdut.xadc.up_qb"] == levels["xdut.xadc.dn_qb"] == supply
+
 # ---------------------------------------------------------------- trim
 
 def ideal_conversion(level, gain, reference=0.5):
