@@ -22,7 +22,7 @@ MACRO_FIRST_EDGE = 34          # rising edge 35, the first after the 2 + 32 edge
 LOGIC_SETTLE = 40e-9           # logic outputs read this long after their edge
 
 MAP_GAIN_LEVELS = (-0.09, -0.03, 0.03, 0.09)
-MAP_GAIN_FIRST_EDGE = 1        # edge of the first conversion's input sample
+MAP_GAIN_FIRST_EDGE = 0        # edge of the first conversion's input sample
 
 SUPPLY_LEVELS = (-0.22, -0.17, -0.09, -0.03, 0.03, 0.09, 0.17, 0.22)
 SUPPLY_FIRST_EDGE = 4

@@ -4,9 +4,9 @@ map gain, one-step slope in the middle branch at the committed trim code
 * One-step map gain at the committed trim code
 * ----------------------------------------------------------------------------
 
-* Four two-iteration conversions in driven mode, one cycle after a start
-* from the settled levels. sel samples each level in the cycle of edges 1,
-* 3, 5 and 7, and the S/H holds the input and then the first residue. The
+* Four two-iteration conversions in driven mode, from a start at the
+* settled levels. sel samples each level in the cycle of edges 0, 2, 4 and
+* 6, and the S/H holds the input and then the first residue. The
 * gain is the slope of held residue against held input, both read at the
 * S/H output, so the S/H's own gain is included.
 
