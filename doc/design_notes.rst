@@ -221,18 +221,18 @@ loops of both OTAs shrink their error only by about 0.42 a cycle
 11, map-gain deck at typical, schematic). Each of these benches now holds
 the bias rails, the references, the inner nodes of both OTAs and the
 summing nodes at the levels of a settled run of the nearest corner with
-.ic while ngspice finds the operating point. The map-gain and settling
-benches then run one cycle before their first judged cycle, and the
-supply-rejection bench four, because after one cycle under the supply
-square the first residue at fast_hot was still 0.28 mV off. The levels were
-read 2 ns before edge 19 of the earlier map-gain deck at each corner.
+.ic while ngspice finds the operating point. The settling bench then runs
+one cycle before its first judged cycle and the supply-rejection bench
+four, because after one cycle under the supply square the first residue at
+fast_hot was still 0.28 mV off. The map-gain bench judges its first cycle,
+and the phase and levels of the start are given in section 1.25.
 
 Under ``uic`` an .ic on a plate of a kit MIM cap is lost, because the cap
 sits behind 55 mOhm on an inner node that starts at zero, and the PSP
 devices' inner nodes cannot take an .ic, so vbp and ctrl2 began 0.3 to
-0.4 V low and the map gain at fast_hot read 1.9668 against 1.9747. Holding
-the OTA outputs as well kept the operating point from converging at
-slow_hot, so they are left free and settle within 3 mV of their levels.
+0.4 V low and the map gain at fast_hot read 1.9668 against 1.9747. In the
+first start, in phi2, holding the OTA outputs as well kept the operating
+point from converging at slow_hot, so they were left free.
 ngspice ignores an .ic on a missing node without a message, so the tests
 resolve every held node against the netlists, and the drawn residue
 stage's nodes are written under the names of its flat extraction (x1_n for
@@ -243,18 +243,14 @@ the Newton iterations of the ten corner runs fell from 1,104,600 to
 596,200.
 
 In the sign-off run on the extracted stage, the operating point of the
-third supply-rejection mismatch sample did not converge (gmin, source and
-transient stepping all ended in NaN), so that row gave no value and is
-listed in ``signoff/pending``. At time zero phi2 is high and both
-comparators' latches are evaluating, so each has two operating points.
-Holding their latch and SR nodes in the state of a middle decision as well
-was tried and not kept: it left the map gain at typical, slow_cold and
-fast_hot unchanged to 0.00001 but moved it at slow_hot from 1.9857 to
-1.9882 and the settling error there from 0.0173 % to 0.0236 % (extracted,
-``signoff sim``). One cycle before the first judged cycle is then not
-enough at slow_hot, where the operating point needs ngspice's transient
-fallback, and the start of these benches must be revisited (pending
-settled_start).
+third supply-rejection mismatch sample did not converge, so that row gave
+no value. The supply square then sat at half its amplitude above the
+supply at time zero, away from the supply of the held levels, and it now
+enters at its first edge. Holding the comparators' latch and SR nodes on a
+middle decision was tried and not kept, because it moved the map gain at
+slow_hot from 1.9857 to 1.9882 and the settling error there from 0.0173 %
+to 0.0236 % (extracted, ``signoff sim``). Section 1.25 gives the cause and
+the start that replaced this one.
 
 1.17 Cost of the runs with the logic, and their stops
 -----------------------------------------------------
@@ -506,6 +502,70 @@ stability bench estimates 10 and 20 fF with 50 fF of route. The stage
 meets the 60 deg row with 1.9 deg to spare at fast_hot, but it misses the
 OTA's 70 deg budget in the residue stage at every corner. This is not
 mended.
+
+1.25 Start of the short benches in phi1
+---------------------------------------
+
+The short benches found their operating point in phi2, where both
+comparators' latches evaluate while their input plates and latch inputs
+float, and that state has no single solution. With the extracted stage
+(fingers merged) dynamic gmin stepping converged at slow_cold and in two
+of the three benches at slow_hot, with both SR latches at half the supply
+and the comparators' floating plates at 0.97 V. At fast_hot (map gain,
+supply rejection) and at slow_hot (settling) ngspice fell back to its
+transient operating point, which drops every held level, and in runs with
+KLU as the solver every step failed at typical as well.
+
+The settling error at slow_hot read 0.0768 % against 0.0223 % from a run
+of the same deck from zero node voltages with 40 more cycles. The
+transient operating point started both OTAs' outputs at 0.13 V, their
+stage-1 outputs 40 to 65 mV high and their ctrl2 50 to 58 mV high. At the
+first judged sample (290 ns) the output common mode was still 121 mV low
+in the residue stage and 147 mV low in the S/H, with ctrl2 5 mV high and
+vcmi 27 mV off, and the judged residue was 0.39 mV above the reference.
+The common-mode loops shrink such an error by about 0.42 a cycle, so one
+cycle before the first judged one could not absorb it. Where gmin stepping
+converged, the analog nodes were within 2 mV of the reference and the map
+gain at slow_hot agreed with it to 0.00001.
+
+The benches now find their operating point in phi1. clk is high at time
+zero and falls at once (the settling bench's PWL likewise, with mid
+selected), so every rising edge stays at 50 ns + n x 100 ns. In phi1 both
+regenerative latches are reset, the comparators' plates and latch inputs
+sit on their references, and the S/H samples with its outputs shorted.
+Three kinds of node still have no DC level and are held with .ic: the CMFB
+control nodes and refresh plates, the residue stage's summing nodes, and
+the SR latches, which are set on a middle decision. The residue stage's
+outputs are held as well, through its Cf plates, because with its summing
+nodes held the amplifying OTA has no DC feedback and its offset would take
+them to a rail in a mismatch sample. The levels are read 2 ns before the
+end of the phi1 of edge 39 in 40-cycle runs of the map-gain deck from
+zero, one for each corner.
+
+Dynamic gmin stepping then converged in every run of the three benches at
+the four corners and in the five supply-rejection samples at typical, in
+179 to 314 iterations against 362 to 5,333 before, and the map-gain bench
+no longer needs a cycle before its first judged one, which saves about 9 %
+of its Newton iterations. These runs took KLU. The following table
+compares the figures at trim code 6 with the reference runs from zero (40
+more cycles, 8 for supply rejection; extracted stage).
+
+================  =========  ==========  ==========  ===============
+figure            corner     this start  reference   tenth of margin
+================  =========  ==========  ==========  ===============
+map gain          typical    1.98678     1.98681     0.00082
+map gain          slow_cold  1.98776     1.98776     0.00072
+map gain          slow_hot   1.98549     1.98551     0.00095
+map gain          fast_hot   1.98148     1.98152     0.00115
+settling error    slow_cold  0.00895 %   0.00905 %   0.0041 %
+settling error    slow_hot   0.02233 %   0.02235 %   0.0028 %
+supply rejection  typical    0.3775 mV   0.3773 mV   0.16 mV
+================  =========  ==========  ==========  ===============
+
+Supply rejection read 0.3827 mV at slow_hot and 0.4089 mV at fast_hot,
+and 0.387 to 0.588 mV in the five mismatch samples at typical. A
+reference run takes 82,000 to 101,000 Newton iterations, four to six
+times a short run.
 
 2. Block offsets
 ================
