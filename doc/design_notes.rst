@@ -501,7 +501,9 @@ of wire on the stage-1 outputs and 146 to 176 fF on the outputs, where the
 stability bench estimates 10 and 20 fF with 50 fF of route. The stage
 meets the 60 deg row with 1.9 deg to spare at fast_hot, but it misses the
 OTA's 70 deg budget in the residue stage at every corner. This is not
-mended.
+mended. In the sign-off run of revision cf6bf15 (fingers times m, trim
+code 7) the row read 65.5, 65.3, 64.1 and 60.2 deg, so it is met with only
+0.2 deg to spare at fast_hot.
 
 1.25 Start of the short benches in phi1
 ---------------------------------------

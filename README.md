@@ -34,28 +34,29 @@ the input select.
 
 The residue stage is drawn in Magic and checked with the kit's KLayout DRC
 deck and signoff's LVS. Its C-only extraction, with the parallel fingers
-of each device merged (design notes, section 1.20), replaces its schematic
-in every deck. The other blocks are schematics with estimated wire loads.
-The figures below were made by one sign-off run, `.ci/run` in a fresh
-clone of revision 4189b96, which runs `signoff run` on
+of each device merged as one finger times m (design notes, section 1.20),
+replaces its schematic in every deck. The other blocks are schematics with
+estimated wire loads. The figures below were made by one sign-off run,
+`.ci/run` in a fresh clone of revision cf6bf15, which runs `signoff run` on
 `signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
-mismatch samples, and on `signoff/residue_stage.toml`. The stability and
-start-up benches drive their own phases and build the OTA loops from
-ota_core and its cells, so their figures are schematic. The model and the
-logic flow are not built yet, so their rows are open in `signoff/pending`.
-In that run the operating point of the third supply-rejection mismatch
-sample did not converge, so its row is open as well (design notes,
-section 1.16). That run ended SIGNOFF FAIL for this one row, and the row
-was listed in `signoff/pending` after it; the run was not repeated with
-the row listed. The residue stage's own run ended SIGNOFF PASS.
+mismatch samples, and on `signoff/residue_stage.toml`. signoff labels
+every macro row "on the schematic", but every deck that instantiates the
+residue stage takes its extraction. The stability and start-up benches
+drive their own phases and build the OTA loops from ota_core and its
+cells, so their figures are schematic; the residue stage's phase margin on
+its extraction comes from its closed-loop response (stage_loop). The model
+and the logic flow are not built yet, so their rows are open in
+`signoff/pending`. That run ended SIGNOFF OPEN for the macro, with only
+those five rows failing, and SIGNOFF PASS for the residue stage.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | bench | view |
 |---|---|---|---|---|---|---|---|
-| map gain (trim code 6) | 1.970 to 1.995 | 1.9869 | 1.9879 | 1.9857 | 1.9818 | map_gain | extracted stage |
-| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0088 % | 0.0173 % | not a row | settling | extracted stage |
-| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.374 mV | 0.350 mV | 0.425 mV | 0.413 mV | supply_rejection | extracted stage |
-| the same, five mismatch samples at typical | <= 2 mV rms | 0.452 to 0.533 mV; sample 3 gave no value (pending) | | | | supply_rejection | extracted stage |
+| map gain (trim code 7) | 1.970 to 1.995 | 1.9808 | 1.9819 | 1.9797 | 1.9753 | map_gain | extracted stage |
+| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0086 % | 0.0250 % | not a row | settling | extracted stage |
+| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.349 mV | 0.343 mV | 0.375 mV | 0.379 mV | supply_rejection | extracted stage |
+| the same, five mismatch samples at typical | <= 2 mV rms | 0.384 to 0.575 mV | | | | supply_rejection | extracted stage |
 | residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability | schematic |
+| residue stage phase margin, closed-loop response | >= 60 deg | 65.5 | 65.3 | 64.1 | 60.2 | stage_loop | extracted stage |
 | S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability | schematic |
 | worst common-mode loop margin | >= 45 deg | 85.0 | 87.6 | 84.4 | 82.3 | stability | schematic |
 | OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.7 mV | 4.5 mV | 10.0 mV | startup | schematic |
@@ -70,11 +71,11 @@ the least and the greatest of the five samples at typical.
 | row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch | bench |
 |---|---|---|---|---|---|---|---|
 | good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | 24 in each | macro |
-| largest held residue | <= 0.49 V | 0.246 V | 0.247 V | 0.246 V | 0.246 V | 0.243 to 0.278 V | macro |
-| largest held residue after iteration 20 | <= 0.30 V | 0.246 V | 0.247 V | 0.246 V | 0.246 V | 0.243 to 0.278 V | macro |
-| share of the rarest decision | >= 15 % | 27 % | 25.5 % | 26.5 % | 27 % | 18.5 to 25 % | macro |
-| power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.14 mW | 1.24 mW | 1.79 mW | 1.40 to 1.60 mW | macro |
-| trim gain estimate against one-step gain | <= 0.1 % | 0.026 % | | | | | trim |
+| largest held residue | <= 0.49 V | 0.248 V | 0.246 V | 0.246 V | 0.241 V | 0.247 to 0.275 V | macro |
+| largest held residue after iteration 20 | <= 0.30 V | 0.248 V | 0.246 V | 0.246 V | 0.241 V | 0.247 to 0.275 V | macro |
+| share of the rarest decision | >= 15 % | 25 % | 24.5 % | 25 % | 27 % | 19.5 to 25.5 % | macro |
+| power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.15 mW | 1.25 mW | 1.81 mW | 1.41 to 1.64 mW | macro |
+| trim gain estimate against one-step gain | <= 0.1 % | 0.0059 % | | | | | trim |
 
 The residue stage alone (`signoff/residue_stage.toml`, extracted) gave the
 following figures.
@@ -84,23 +85,25 @@ following figures.
 | DRC, kit's KLayout deck | 0 errors | 0 errors |
 | LVS against circuits/residue_stage.sp | match | match |
 | area | | 63,202 um2 (137.5 x 454.7 um) |
-| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0088 % |
-| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0173 % |
+| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0086 % |
+| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0250 % |
+| stage phase margin from its closed-loop response, worst corner (fast_hot) | >= 60 deg | 60.2 deg |
 | planted layout fault (a trim unit on the wrong bit) | caught | caught by LVS |
 
-The trim bench, run once on the extracted stage at code 8 before this
-revision, estimated G = 1.9737 against a one-step gain of 1.9732 (0.025 %)
-and chose code 6, which is committed. The drawn trim step is about 0.0068
-per code, against 0.005 in the plan, and is listed in `signoff/pending`.
+The trim bench, run on the extracted stage at code 6 before this revision,
+estimated G = 1.9864 against a one-step gain of 1.9868 (0.019 %) and chose
+code 7, which is committed. The drawn trim step is about 0.006 per code,
+against 0.005 in the plan, and is listed in `signoff/pending`.
 
 The block benches were also run outside CI at crossed conditions and in
 20-sample mismatch runs (`make -j 3 crossed`, `make offsets`, schematic).
-The tgate, comparator, coarse ADC, start-up and settling met their
-budgets at every crossing, and both comparator thresholds met their
-offset budget (11.4 and 10.9 mV worst of mean +- 3 sigma, budget 15 mV).
-The following table gives what missed a block budget. Each case is listed
-in `signoff/pending` and explained in the design notes, sections 1.21,
-1.22 and 2.
+The tgate, comparator, coarse ADC, clock phases (after the change of
+design notes section 1.22), start-up and settling met their budgets at
+every crossing, and both comparator thresholds met their offset budget
+(11.4 and 10.9 mV worst of mean +- 3 sigma, budget 15 mV). The following
+table gives what missed a block budget. Each case is listed in
+`signoff/pending` and explained in the design notes, sections 1.21, 1.24
+and 2.
 
 | block | figure | budget | result |
 |---|---|---|---|
@@ -108,29 +111,25 @@ in `signoff/pending` and explained in the design notes, sections 1.21,
 | residue stage | residue-referred offset, the same | 10 mV | 24.0 mV |
 | OTA | A0 | >= 72 dB | 62.6 dB at ff, 1.08 V, 125 C; 65.6 dB at fast_hot |
 | OTA | margin above Vdsat at -40 C | >= 50 mV | 19 mV at ss, 1.08 V with bcs passives |
-| clock phases | early lead, non-overlap | >= 0.3 ns, >= 1 ns | 0.225 ns, 0.908 ns at ff, 1.32 V, -40 C |
+| residue stage, extracted | phase margin in the residue loop | >= 70 deg | 60.2 to 65.5 deg |
 
 ## 3. Run time
 
 The kit's PSP model takes about 12 us per transistor and Newton iteration
 here, so the cost of a run is its Newton iterations. The decks with the
-logic (macro, trim, recovery) run trap at xtrtol 7 with a 2 ns largest
-step, and the map-gain, settling and supply-rejection decks start from
-their settled levels (design notes, sections 1.16 and 1.17). The following
-table compares one clock cycle of the whole macro at typical with the
-decks of the last revision, both on the schematic, from `rusage` over
-iterations 1.05 to 5.05 us of two runs side by side, with one other
-simulation on the machine. The plan's bar of half the CPU time per cycle
-is not met.
+logic (macro, trim, recovery) run trap at xtrtol 7 with a 2 ns largest step
+and KLU, and the map-gain, settling and supply-rejection decks find their
+operating point in phi1 at settled levels (design notes, sections 1.16,
+1.17 and 1.25). The following table compares one clock cycle of the whole
+macro at typical with the deck and schematic of the last revision, from
+`rusage` over iterations 1.05 to 5.05 us of two runs side by side, with two
+other simulations on the machine. The plan's bar of half the CPU time per
+cycle is not met.
 
 | decks | accepted points a cycle | Newton iterations a cycle | CPU a cycle |
 |---|---|---|---|
-| last revision (gear, xtrtol 7, 1 ns) | 503 | 2,453 | 10.8 s |
-| this revision (trap, xtrtol 7, 2 ns) | 349 | 1,772 | 7.9 s |
-
-The extraction keeps the iteration count of the schematic (70,761 against
-72,719 in the same window). Magic's finger-by-finger netlist took about 1.7
-times the CPU per iteration, which is why the fingers are merged.
+| last revision (gear, xtrtol 7, 1 ns, schematic) | 503 | 2,453 | 11.6 s |
+| this revision (trap, xtrtol 7, 2 ns, extracted stage) | 360 | 1,844 | 9.5 s |
 
 The following table gives each long bench's CPU time in the sign-off run
 above (ngspice's own time, one thread each, eight runs sharing the eight
@@ -138,18 +137,18 @@ cores for most of the run).
 
 | testbench | clock cycles | CPU time for one run |
 |---|---|---|
-| macro | 244 | 2,043 to 2,243 s (401,000 to 444,000 Newton iterations) |
-| trim | 229 | 2,043 s (428,000) |
-| supply_rejection (two runs) | 42 | 529 to 592 s (111,000 to 123,000) |
-| map_gain | 10 | 79 to 95 s (16,100 to 18,400) |
-| settling | 12 (two 500 ns phases) | 88 to 95 s (18,200 to 20,100) |
+| macro | 244 | 2,203 to 2,461 s (420,000 to 467,000 Newton iterations) |
+| trim | 229 | 2,255 s (450,000) |
+| supply_rejection (two runs) | 42 | 651 to 796 s (118,000 to 129,000) |
+| map_gain | 9 | 93 to 111 s (16,200 to 18,100) |
+| settling | 12 (two 500 ns phases) | 119 to 128 s (19,600 to 21,900) |
 
-The runs that print `rusage` took 27,100 CPU seconds in the sign-off
-(macro 19,600, trim 2,040, supply rejection 4,890, map gain and settling
-530); the stability and start-up runs and the residue stage's own settling
-runs print none. `.ci/run` took 4,457 s (74 minutes) of wall time on 8
-cores, against the plan's 60 minutes, because ten long runs on eight cores
-take two rounds of about 2,200 s each.
+The runs that print `rusage` took 31,000 CPU seconds in the sign-off
+(macro 21,560, trim 2,260, supply rejection 6,550, map gain and settling
+650); the stability, start-up and stage_loop runs and the residue stage's
+own settling runs print none. `.ci/run` took 4,904 s (82 minutes) of wall
+time on 8 cores, against the plan's 60 minutes, because ten long runs on
+eight cores take two rounds of about 2,450 s each.
 
 ## 4. Use
 
@@ -188,7 +187,7 @@ The following table lists where each part lives.
 | layout/ | the residue stage's Magic drawing script, the EXTBlock and finger-merging steps, the plot script |
 | rtl/ | the logic in SystemVerilog, and its make rules |
 | benches/ | ngspice testbenches, one per row group, and their stimuli |
-| ataxic_dither/ | the trim procedure, the waveform and offset measurements and the stimulus generator |
+| ataxic_dither/ | the trim procedure, the waveform, offset and closed-loop measurements and the stimulus generator |
 | tests/ | tests of the measurements and the trim procedure, logic testbenches |
 | signoff/ | sign-off configurations of the macro and the residue stage, locked limits, pending list |
 | doc/ | design review record, design notes, layout plot |
