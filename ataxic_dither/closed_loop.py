@@ -38,6 +38,9 @@ import sys
 
 import numpy as np
 
+from ataxic_dither import measure
+from ataxic_dither.measure import MeasureError
+
 BAND_LOW = 1 / 30              # fit band, as shares of the -3 dB frequency
 BAND_HIGH = 3 / 4
 LEAST_POINTS = 12
@@ -56,31 +59,18 @@ class LoopError(Exception):
 def read_response(path):
     """Frequency and complex response of a three-column wrdata file."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LoopError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise LoopError(f"{path}: too short to be a response")
-    names = lines[0].split()
-    if len(names) != 3 or names[0] != "frequency":
+        record = measure.read_wrdata(path, first="frequency")
+    except MeasureError as error:
+        raise LoopError(str(error)) from error
+    if len(record) != 3:
         raise LoopError(f"{path}: the first line must name frequency, real and imaginary parts")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 3:
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, expected 3")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise LoopError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
+    frequency, real, imaginary = record.values()
+    data = np.column_stack((frequency, real, imaginary))
     if not np.all(np.isfinite(data)):
         raise LoopError(f"{path}: the response is not finite")
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or not np.all(np.diff(frequency) > 0):
+    if frequency[0] <= 0:
         raise LoopError(f"{path}: frequency must be positive and increasing")
-    return frequency, data[:, 1] + 1j * data[:, 2]
+    return frequency, real + 1j * imaginary
 
 
 # ---------------------------------------------------------------- two-pole loop

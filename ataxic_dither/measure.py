@@ -30,8 +30,9 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- reading
 
-def read_wrdata(path):
-    """Columns of a wrdata file, by vector name."""
+def read_wrdata(path, first="time"):
+    """Columns of a wrdata file, by vector name; the first column is the
+    scale (time, or frequency of an AC record) and must increase."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -40,8 +41,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: too short to be a waveform record")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+    if not names or names[0] != first:
+        raise MeasureError(f"{path}: the first line must name the columns, starting with {first}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -53,7 +54,7 @@ def read_wrdata(path):
             raise MeasureError(f"{path}:{number}: {error}") from error
     data = np.array(rows)
     if not np.all(np.diff(data[:, 0]) > 0):
-        raise MeasureError(f"{path}: time does not increase")
+        raise MeasureError(f"{path}: {first} does not increase")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
