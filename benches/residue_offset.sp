@@ -77,8 +77,11 @@ xadc holdp holdn vrefp vrefn vcm vbn_cmp
 + phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + adc_up adc_upb adc_mid adc_midb adc_dn adc_dnb adc_dec_up adc_dec_dn
 + avdd dvdd 0 coarse_adc
+* the macro's top-level wire loads (circuits/ataxic_dither.sp)
 cresp resp 0 40f
 cresn resn 0 40f
+choldp holdp 0 20f
+choldn holdn 0 20f
 
 * ---------------------------------------------------------------- analysis
 * Started from rest (uic) with the supplies on, because the latches have
