@@ -100,6 +100,17 @@ crossed_typical_passives_bcs   := $(CROSSED_PASSIVES) --corner typical_passives_
 crossed_slow_cold_passives_bcs := $(CROSSED_PASSIVES) --corner slow_cold_passives_bcs
 crossed_fast_hot_passives_wcs  := $(CROSSED_PASSIVES) --corner fast_hot_passives_wcs
 
+# The benches that start from settled levels take the crossing's own table
+# (ataxic_dither/stimuli.py, CROSSED_STARTS, after the four locked corners).
+CROSSED_STARTED := settling
+crossed_fast_hot_1v08_start          := --at start_table=4
+crossed_fast_hot_cold_start          := --at start_table=5
+crossed_slow_cold_1v32_start         := --at start_table=6
+crossed_typical_passives_wcs_start   := --at start_table=7
+crossed_typical_passives_bcs_start   := --at start_table=8
+crossed_slow_cold_passives_bcs_start := --at start_table=9
+crossed_fast_hot_passives_wcs_start  := --at start_table=10
+
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),\
                   $(foreach crossing,$(CROSSINGS),$(CROSSED_OUT)/$(crossing)/$(bench).txt))
 
@@ -121,6 +132,7 @@ $(CROSSED_OUT)/%.txt:
 	@mkdir -p $(@D)
 	$(SIGNOFF) sim $(crossed_$(*D)) \
 	    $(if $(filter $(*F),$(CROSSED_DIGITAL)),,$(crossed_$(*D)_supply)) \
+	    $(if $(filter $(*F),$(CROSSED_STARTED)),$(crossed_$(*D)_start)) \
 	    $(*F) --samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part \
 	    || echo "$(*F) $(*D): signoff sim failed" >> $@.part
 	mv $@.part $@

@@ -234,6 +234,14 @@ def settling_stimuli():
 
 START_CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
 
+# Crossed conditions of ``make crossed``, read the same way from runs at
+# each crossing. Their levels lie far from every locked corner's (an ff
+# start at 1.08 V took slow_hot's table and read a settling error of
+# 0.057 % from levels that had not settled). Their tables follow the
+# locked ones, and the Makefile selects each by its index.
+CROSSED_STARTS = ("fast_hot_1v08", "fast_hot_cold", "slow_cold_1v32", "typical_passives_wcs",
+                  "typical_passives_bcs", "slow_cold_passives_bcs", "fast_hot_passives_wcs")
+
 START_LEVELS = {
     "typical": {
         "supply":       1.20,
@@ -270,6 +278,70 @@ START_LEVELS = {
                          "z": 0.79586},
         "residue":      {"x1": 0.28870, "ctrl1": 0.24534, "ctrl2": 0.80435, "tail": 0.60198,
                          "z": 0.79894, "out": 0.60720, "summing": 0.18561},
+    },
+    # crossed conditions (CROSSED_STARTS)
+    "fast_hot_1v08": {
+        "supply":       1.08,
+        "bias":         {"vbp": 0.59421, "vbp2": 0.55862, "vbn1": 0.24579, "vbn2": 0.29036,
+                         "vbnc": 0.58640, "vbn_cmp": 0.35892, "vcmi": 0.19369, "iref": 0.32406},
+        "sample_hold":  {"x1": 0.28524, "ctrl1": 0.24009, "ctrl2": 0.56496, "tail": 0.60410,
+                         "z": 0.56644},
+        "residue":      {"x1": 0.28338, "ctrl1": 0.24028, "ctrl2": 0.56804, "tail": 0.59326,
+                         "z": 0.56930, "out": 0.60405, "summing": 0.18264},
+    },
+    "fast_hot_cold": {
+        "supply":       1.32,
+        "bias":         {"vbp": 0.78864, "vbp2": 0.77067, "vbn1": 0.32131, "vbn2": 0.36850,
+                         "vbnc": 0.57992, "vbn_cmp": 0.40015, "vcmi": 0.20194, "iref": 0.36032},
+        "sample_hold":  {"x1": 0.36784, "ctrl1": 0.31969, "ctrl2": 0.77568, "tail": 0.68053,
+                         "z": 0.77183},
+        "residue":      {"x1": 0.36682, "ctrl1": 0.31971, "ctrl2": 0.77771, "tail": 0.66441,
+                         "z": 0.77365, "out": 0.59652, "summing": 0.18552},
+    },
+    "slow_cold_1v32": {
+        "supply":       1.32,
+        "bias":         {"vbp": 0.69763, "vbp2": 0.68514, "vbn1": 0.40083, "vbn2": 0.46121,
+                         "vbnc": 0.71922, "vbn_cmp": 0.48786, "vcmi": 0.23207, "iref": 0.44124},
+        "sample_hold":  {"x1": 0.45965, "ctrl1": 0.39868, "ctrl2": 0.68969, "tail": 0.80045,
+                         "z": 0.68788},
+        "residue":      {"x1": 0.45902, "ctrl1": 0.39874, "ctrl2": 0.69088, "tail": 0.78905,
+                         "z": 0.68897, "out": 0.59840, "summing": 0.22047},
+    },
+    "typical_passives_wcs": {
+        "supply":       1.20,
+        "bias":         {"vbp": 0.63172, "vbp2": 0.61088, "vbn1": 0.33068, "vbn2": 0.38327,
+                         "vbnc": 0.64418, "vbn_cmp": 0.42610, "vcmi": 0.23186, "iref": 0.38630},
+        "sample_hold":  {"x1": 0.38105, "ctrl1": 0.32788, "ctrl2": 0.61489, "tail": 0.73679,
+                         "z": 0.61462},
+        "residue":      {"x1": 0.38021, "ctrl1": 0.32794, "ctrl2": 0.61645, "tail": 0.72655,
+                         "z": 0.61604, "out": 0.59903, "summing": 0.22144},
+    },
+    "typical_passives_bcs": {
+        "supply":       1.20,
+        "bias":         {"vbp": 0.63173, "vbp2": 0.61089, "vbn1": 0.33067, "vbn2": 0.38326,
+                         "vbnc": 0.64427, "vbn_cmp": 0.42609, "vcmi": 0.19023, "iref": 0.38630},
+        "sample_hold":  {"x1": 0.38150, "ctrl1": 0.32824, "ctrl2": 0.61410, "tail": 0.69598,
+                         "z": 0.61384},
+        "residue":      {"x1": 0.38060, "ctrl1": 0.32828, "ctrl2": 0.61582, "tail": 0.68421,
+                         "z": 0.61536, "out": 0.59654, "summing": 0.17823},
+    },
+    "slow_cold_passives_bcs": {
+        "supply":       1.08,
+        "bias":         {"vbp": 0.46496, "vbp2": 0.45535, "vbn1": 0.39662, "vbn2": 0.45654,
+                         "vbnc": 0.70558, "vbn_cmp": 0.48149, "vcmi": 0.17642, "iref": 0.44124},
+        "sample_hold":  {"x1": 0.45391, "ctrl1": 0.39385, "ctrl2": 0.45615, "tail": 0.73904,
+                         "z": 0.45987},
+        "residue":      {"x1": 0.45332, "ctrl1": 0.39391, "ctrl2": 0.45737, "tail": 0.73070,
+                         "z": 0.46088, "out": 0.59455, "summing": 0.16789},
+    },
+    "fast_hot_passives_wcs": {
+        "supply":       1.32,
+        "bias":         {"vbp": 0.82789, "vbp2": 0.78945, "vbn1": 0.25016, "vbn2": 0.29480,
+                         "vbnc": 0.59819, "vbn_cmp": 0.36523, "vcmi": 0.24814, "iref": 0.32406},
+        "sample_hold":  {"x1": 0.29031, "ctrl1": 0.24490, "ctrl2": 0.80168, "tail": 0.66337,
+                         "z": 0.79646},
+        "residue":      {"x1": 0.28855, "ctrl1": 0.24508, "ctrl2": 0.80455, "tail": 0.64742,
+                         "z": 0.79918, "out": 0.60872, "summing": 0.23193},
     },
 }
 
@@ -340,9 +412,13 @@ def settled_start(bench, top):
         "* " + "-" * 76,
         "",
         "* Generated by python3 -m ataxic_dither.stimuli; do not edit.",
+        "* The deck picks the table of its nearest locked corner; a run at a",
+        "* crossed condition names its own with --at start_table=N.",
         ".param start_corner = 0",
+        ".param start_table = -1",
+        ".csparam start_table_index = {start_table}",
     ]
-    for index, corner in enumerate(START_CORNERS):
+    for index, corner in enumerate(START_CORNERS + CROSSED_STARTS):
         keyword = ".if" if index == 0 else ".elseif"
         parts += ["", f"* {corner.replace('_', ' ')}", f"{keyword} (start_corner == {index})"]
         parts += [f".ic v({deck_name(node)}) = {level:.5f}"

@@ -98,6 +98,11 @@ if $temp > 75
   end
   reset
 end
+* or the table of a crossed condition, named with --at start_table=N
+if start_table_index >= 0
+  alterparam start_corner = $&start_table_index
+  reset
+end
 
 save phi1 resp resn
 tran 0.1n $&stop_time 0 2n

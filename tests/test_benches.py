@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import glob
+import pathlib
 import re
 import tomllib
 
@@ -434,4 +435,25 @@ def test_settled_start_covers_every_corner():
     with open("signoff/ataxic_dither.limits.toml", "rb") as handle:
         corners = [corner["name"] for corner in tomllib.load(handle)["corner"]]
     assert sorted(stimuli.START_CORNERS) == sorted(corners)
-    assert sorted(stimuli.START_LEVELS) == sorted(corners)
+    assert sorted(stimuli.START_LEVELS) == sorted(corners + list(stimuli.CROSSED_STARTS))
+
+
+def test_crossed_starts_cover_the_crossed_passives():
+    with open("benches/crossed/crossed_passives.toml", "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    assert set(corners) <= set(stimuli.CROSSED_STARTS)
+
+
+def test_makefile_selects_each_crossing_by_its_table_index():
+    makefile = pathlib.Path("Makefile").read_text()
+    crossings = re.search(r"^CROSSINGS\s*:=((?:.*\\\n)*.*)$", makefile, re.M).group(1)
+    assert sorted(crossings.replace("\\", " ").split()) == sorted(stimuli.CROSSED_STARTS)
+    for offset, crossing in enumerate(stimuli.CROSSED_STARTS):
+        index = len(stimuli.START_CORNERS) + offset
+        line = re.search(rf"^crossed_{crossing}_start\s*:=\s*--at start_table=(\d+)\s*$",
+                         makefile, re.M)
+        assert line and int(line.group(1)) == index, crossing
+    text = stimuli.settled_start("settling", "")
+    for offset, crossing in enumerate(stimuli.CROSSED_STARTS):
+        index = len(stimuli.START_CORNERS) + offset
+        assert f"* {crossing.replace('_', ' ')}\n.elseif (start_corner == {index})" in text
