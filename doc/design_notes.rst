@@ -97,7 +97,8 @@ of 46 against 100 ps), so 1 to 2 ns of non-overlap and a 0.3 ns early lead
 cannot come from gate delays alone, and an rppd with a MIM cap still spread
 1.48 times. The next phase now starts a fixed delay after the other phase's
 early copy ends, through an rppd into an NMOS gate capacitance, whose
-threshold moves against the gate delays over corners.
+threshold moves against the gate delays over corners. Section 1.22 later
+replaced these delays by rppd ramps driven from clk_n.
 
 1.9 Comparator memory and offset
 --------------------------------
@@ -148,6 +149,10 @@ its ramp widened the spread, and a PMOS capacitor sensed near Vtn narrowed
 it to 1.05 to 1.35 ns. Alone it takes 332 timepoints and 0.47 s per cycle.
 Its non-overlap does not wait for the other phase to fall, so it rests on
 matched delays, with 26 to 48 ps of margin to the 1 to 2 ns window.
+
+The lead and gap of this generator were later retimed from rppd ramps
+(section 1.22); it now has 62 devices and costs about 6 % more
+Newton iterations per macro cycle.
 
 1.13 Trim estimate bias
 -----------------------
@@ -416,29 +421,41 @@ and A0 falls to 70.0 dB at slow_hot, 65.6 dB at fast_hot and 62.6 dB at
 ff, 1.08 V, 125 C against the 72 dB budget (schematic, ota_gain). At -40 C
 the load's Vds is the 10 uA rppd drop of the bias block, which bcs
 resistors take from 0.177 to 0.146 V, leaving 19 mV of the 50 mV margin at
-ss, 1.08 V (ota_headroom, crossed passives). Not mended in this revision.
+ss, 1.08 V (ota_headroom, crossed passives), with the earlier core.
 
-A redesign of the core was drawn and simulated on the schematic, but it is
-not in this revision, because its extraction has not been through the
-sign-off benches and its start levels were estimated, not read from a run.
-Its stage-1 loads are 40/2 um per side (16 times the area at the same W/L),
-half on vbn1 and half steered by ctrl1, and the cascode gate comes from a
-0.27/0.5 um diode at 10 uA instead of an rppd drop. On the schematic this
-gave a margin above Vdsat of 92.9 mV at ss, 1.08 V, -40 C with bcs passives
-and 53.4 mV at ff, 1.32 V, -40 C, and a residue-referred offset of 8.41 mV
-and an S/H offset of 6.87 mV (worst of mean +- 3 sigma, 20 samples, budgets
-10 and 5 mV). A0 stayed short at 125 C: 68.7 dB at slow_hot, 67.5 dB at
-fast_hot and 64.1 dB at ff, 1.08 V, 125 C. Raising the stage-1 level
-through narrower driver fingers, the fix first proposed here, lowered A0
-at every corner (61.4 to 64.1 dB at ff, 1.08 V, 125 C), because the input
-pair left saturation and the driver's gm fell, and dropping the stage-1
-cascode gave 70.1 dB at typical. At 125 C the tail node is vcmi + Vsg,
-about 0.61 V at ff, and after the input pair's 0.21 V the cascode and the
-load, at about 0.2 V of Vdsat each, do not fit. A vcmi that follows the
-PMOS threshold, so that the tail stays near 0.72 V, is the next fix. With a
-quarter of the load steered instead of half, the residue OTA locked at
-start-up at slow_cold with its outputs 472 mV high. The worst common-mode
-loop margin fell from 82 to 88 deg to 51 to 59 deg (limit 45 deg).
+The core was then redesigned and drawn. Its stage-1 loads are 40/2 um per
+side (16 times the area at the same W/L), half on vbn1 and half steered
+by ctrl1, and the cascode gate comes from a 0.27/0.5 um diode at 10 uA
+instead of an rppd drop, so the cascode sources sit at that diode's extra
+overdrive, which follows Vdsat. The settled start levels of the short
+benches were read again from 40-cycle runs of the map-gain deck from zero
+on the new core (section 1.25).
+
+The new core on the schematic (``signoff sim``, ota_gain and ota_headroom
+at the locked corners and the crossings of section 3): the margin above
+Vdsat at -40 C is 80.2 mV at slow_cold, 53.4 mV at ff, 1.32 V, -40 C, 98.9
+mV at ss, 1.32 V, -40 C and 92.9 mV at ss, 1.08 V, -40 C with bcs passives
+(budget 50 mV, met; it was 19 mV there). A0 is 77.0 and 77.1 dB at typical
+and slow_cold but stays short at 125 C: 68.7 dB at slow_hot, 67.5 dB at
+fast_hot, 64.1 dB at ff, 1.08 V, 125 C and 68.1 dB at ff with wcs passives
+(budget 72 dB). At 125 C the stage-1 cascodes are 102 to 153 mV below
+saturation at full swing (ota_headroom; the old core: 70 to 75 mV). The
+residue-referred and S/H offsets of section 2 moved to 8.41 and 6.87 mV
+(budgets 10 and 5 mV).
+
+Two other fixes of A0 were tried before the redesign. Raising the stage-1
+level through narrower driver fingers lowered A0 at every corner (61.4 to
+64.1 dB at ff, 1.08 V, 125 C), because the input pair left saturation and
+the driver's gm fell, and dropping the stage-1 cascode gave 70.1 dB at
+typical. At 125 C the tail node is vcmi + Vsg, about 0.61 V at ff, and
+after the input pair's 0.21 V the cascode and the load, at about 0.2 V of
+Vdsat each, do not fit. A vcmi that follows the PMOS threshold, so that the
+tail stays near 0.72 V, is the next fix. With a quarter of the load
+steered instead of half, the residue OTA locked at start-up at slow_cold
+with its outputs 472 mV high. The worst common-mode loop margin fell from
+82 to 88 deg to 51.5 deg (ss, 1.08 V, -40 C, bcs passives; limit 45 deg),
+and the residue loop's margin at ff, 1.08 V, 125 C is 69.6 deg against the
+OTA's 70 deg budget (stability, schematic; it was 69.1 deg).
 
 1.22 Clock lead and non-overlap at fast, cold crossings
 -------------------------------------------------------
@@ -614,15 +631,20 @@ settling met their budgets at every crossing, the clock phases after the
 change of section 1.22, when clock_timing was run again alone. The
 following table gives the figures that missed a block budget.
 
-=============  ======================  =========  =============================================
+=============  ======================  =========  ==============================================
 block          figure                  budget     failing cases
-=============  ======================  =========  =============================================
-OTA            A0                      >= 72 dB   62.6 dB (ff, 1.08 V, 125 C), 66.4 dB (ff, wcs)
-OTA            residue phase margin    >= 70 deg  69.1 deg (ff, 1.08 V, 125 C)
-OTA            margin above Vdsat      >= 50 mV   37 mV (ff, 1.32 V, -40 C), 19 mV (ss, bcs)
-=============  ======================  =========  =============================================
+=============  ======================  =========  ==============================================
+OTA            A0                      >= 72 dB   64.1 dB (ff, 1.08 V, 125 C), 68.1 dB (ff, wcs)
+OTA            residue phase margin    >= 70 deg  69.6 deg (ff, 1.08 V, 125 C)
+=============  ======================  =========  ==============================================
+
+These are the figures of the core of section 1.21 (``signoff sim`` of
+each OTA bench at each crossing, schematic). With the earlier core the
+table also held the margin above Vdsat, 37 mV at ff, 1.32 V, -40 C and 19
+mV at ss with bcs passives, and A0 was 62.6 dB at ff, 1.08 V, 125 C and
+66.4 dB at ff with wcs passives, with a residue margin there of 69.1 deg.
 
 The locked rows at these cases were not run, and no locked row of the
 stability bench (60 deg) fails. The OTA also misses its A0 budget at the
-locked slow_hot (70.0 dB) and fast_hot (65.6 dB). These cases are listed in
+locked slow_hot (68.7 dB) and fast_hot (67.5 dB). These cases are listed in
 ``signoff/pending`` until section 1.21 is mended.
