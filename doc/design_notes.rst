@@ -586,6 +586,24 @@ and 0.387 to 0.588 mV in the five mismatch samples at typical. A
 reference run takes 82,000 to 101,000 Newton iterations, four to six
 times a short run.
 
+The levels were read again in the same way for the OTA core of section
+1.21 (its ctrl1 sits 66 mV lower, since half of each load is on vbn1).
+With the old levels the map gain at typical read 1.9565; with the new ones
+1.98395, at code 7, and the trim bench chose code 7 again (estimate 1.9834
+against a one-step gain of 1.9839, 0.024 %; ``signoff sim``, extracted).
+
+The same start failed at the crossed conditions of section 3. A deck
+picks its table by temperature and supply alone, so at ff, 1.08 V, 125 C
+it took slow_hot's levels (vbp 0.497 V against 0.594 V), at ff, 1.32 V,
+-40 C and ss, 1.32 V, -40 C slow_cold's, and the settling bench read
+0.057, 0.197 and 0.093 % (limit 0.05 %) from levels that had not settled.
+In the crossed-passives configuration the residue stage was a schematic,
+whose net names the extraction's .ic lines do not reach. Each crossing
+now has its own table, read from a 40-cycle run from zero at that
+crossing, which ``make crossed`` names with ``--at start_table=N``, and
+the crossed-passives configuration takes the extraction. The settling
+error then read 0.0142, 0.0131 and 0.0025 % at those three crossings.
+
 2. Block offsets
 ================
 
@@ -628,8 +646,13 @@ Each block's shortest bench ran once at ff, 1.08 V, 125 C; ff, 1.32 V,
 parameter vdd_digital does not follow vdd, so the supply crossings set
 both. The tgate, comparator, coarse ADC, clock phases, start-up and
 settling met their budgets at every crossing, the clock phases after the
-change of section 1.22, when clock_timing was run again alone. The
-following table gives the figures that missed a block budget.
+change of section 1.22, when clock_timing was run again alone. With the
+core of section 1.21, ota_gain, ota_headroom, stability, startup and
+settling were run again at every crossing (the others hold no OTA and were
+not): start-up left at most 14.9 mV of common-mode error (ff with wcs
+passives; limit 20 mV) and the settling error read 0.0025 to 0.0142 %
+(limit 0.05 %), each from its crossing's own start table (section 1.25).
+The following table gives the figures that missed a block budget.
 
 =============  ======================  =========  ==============================================
 block          figure                  budget     failing cases
