@@ -640,8 +640,8 @@ the residue offset was measured again on its extraction (``signoff sim``
 residue_offset, 20 samples, seed 1, typical, with the S/H hold plates'
 20 fF wire loads that the bench had left out): mean 1.34 mV, sigma 3.31
 mV, worst of mean +- 3 sigma 11.3 mV against the 10 mV budget. Without
-mismatch the extraction reads 0.70 mV, where the schematic reads about
-zero. The drawing's two sides are not wired alike: from the C-only
+mismatch the extraction reads 0.70 mV; on the schematic the 20 samples'
+mean was -0.20 mV (that nominal run was not made). The drawing's two sides are not wired alike: from the C-only
 extraction, outp carries 30 fF more than outn, x1p 17 fF more than x1n,
 the S/H-side inputs shp 18 fF more than shn, csp 8.5 fF more than csn and
 sump 4.7 fF less than sumn. A mirrored route of the two sides is the next
