@@ -411,6 +411,15 @@ typical, slow_cold, slow_hot and fast_hot (``signoff sim`` map_gain,
 extracted), so the step is about 0.006 per code here, and code 7 is
 nearer the 1.9825 target than code 6 by either step.
 
+With the core of section 1.21 the map-gain bench at typical read 1.98991,
+1.98395 and 1.97725 at codes 6, 7 and 8 (``signoff sim`` with ``--at
+trim_code``, extracted), a step of 0.0060 and 0.0067 against about 0.0049
+on the schematic. The C-only extraction shows why: each summing node sees
+1.0 to 2.4 fF of wire to its own side's trim nets (sumn to t0 0.98 fF, t1
+1.01 fF, t2 1.96 fF, t3 2.42 fF), beside 2.35 fF a unit, and up to 2.4 fF
+to the other side's (sumn to the p side's t2). Routing the trim nets clear
+of the summing nodes, behind a vss shield, is the next fix.
+
 1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
 
