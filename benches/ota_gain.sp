@@ -20,7 +20,7 @@ vinp inp_src vcmi dc 0 ac 0.5
 vinn inn_src vcmi dc 0 ac 0.5 180
 rinp inp_src inp 100
 rinn inn_src inn 100
-xcore inp inn outp outn x1p x1n ctrl1 ctrl2 vbp vbn1 vbnc avdd 0 ota_core
+xcore inp inn outp outn x1p x1n ctrl1 ctrl2 vbp vbnc avdd 0 ota_core
 xcm1  x1p x1n ctrl1 vbn2 vbn1 dvdd 0 0 ota_cmfb_low
 xcm2  outp outn ctrl2 vcm vbp2 dvdd 0 0 dvdd dvdd 0 ota_cmfb
 xcc   outp outn x1p x1n 0 ota_miller_residue

@@ -28,7 +28,7 @@ riref iref 0 100meg
 xbias iref vcmi vbp vbp2 vbn1 vbn2 vbnc vbn_cmp avdd 0 bias
 
 * ---------------------------------------------------------------- residue stage, amplify phase
-xrcore rgp rgn rop0 ron0 rx1p rx1n rc1x rc2x vbp vbn1 vbnc avdd 0 ota_core
+xrcore rgp rgn rop0 ron0 rx1p rx1n rc1x rc2x vbp vbnc avdd 0 ota_core
 xrcm1  rx1p rx1n rc1y vbn2 vbn1 dvdd 0 0 ota_cmfb_low
 xrcm2  routp routn rc2y vcm vbp2 dvdd 0 0 dvdd dvdd 0 ota_cmfb
 xrcc   routp routn rx1p rx1n 0 ota_miller_residue
@@ -78,7 +78,7 @@ xradp routp 0 cap_cmim w=8.2u l=8.2u
 xradn routn 0 cap_cmim w=8.2u l=8.2u
 
 * ---------------------------------------------------------------- S/H, hold phase
-xscore sgp sgn sop0 son0 sx1p sx1n sc1x sc2x vbp vbn1 vbnc avdd 0 ota_core
+xscore sgp sgn sop0 son0 sx1p sx1n sc1x sc2x vbp vbnc avdd 0 ota_core
 xscm1  sx1p sx1n sc1y vbn2 vbn1 0 dvdd 0 ota_cmfb_low
 xscm2  soutp soutn sc2y vcm vbp2 0 dvdd dvdd 0 dvdd 0 ota_cmfb
 xscc   soutp soutn sx1p sx1n 0 ota_miller_sample_hold

@@ -23,19 +23,15 @@ xmp4  vcmi    vbp     avdd avdd sg13_lv_pmos w=10u  l=2u   ng=2 as=3.4p  ad=1.9p
 xmp5  vbn_cmp vbp     avdd avdd sg13_lv_pmos w=10u  l=2u   ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 
 * ---------------------------------------------------------------- cascode gate
-* A 0.27/0.5 um diode runs at about nine times the current density of the
-* cascodes, so the cascode sources sit its extra overdrive above ground.
-* That overdrive follows Vdsat over process and temperature, where the
-* earlier rppd drop did not (0.146 V with bcs resistors at -40 C).
-xmn5  vbnc    vbnc    vss  vss  sg13_lv_nmos w=0.27u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.65u pd=1.65u
+* cascode density plus 0.18 V on the resistor, the Vds of every cascoded
+* NMOS in the OTA
+xmn5  vbnc    vbnc    sc   vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xr5   sc      vss     vss  rppd w=0.5u l=34u b=0
 
 * ---------------------------------------------------------------- stage-1 load
-* Cascoded copy of a quarter of one OTA stage-1 load, the gate level of its
-* fixed half and the ctrl1 refresh level. vbn1 is too low to saturate the
-* cascode copy, so the load copy sees about 0.1 V more Vds than the OTA's,
-* which puts ctrl1 5 to 9 mV under vbn1.
+* cascoded copy of one OTA stage-1 load finger, the ctrl1 refresh level
 xmn3c vbn1    vbnc    s3   vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmn3  s3      vbn1    vss  vss  sg13_lv_nmos w=10u  l=2u   ng=4 as=2.65p ad=1.9p  ps=17.1u pd=11.5u
+xmn3  s3      vbn1    vss  vss  sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * ---------------------------------------------------------------- stage-2 driver
 * diode copy of one stage-2 driver finger, the stage-1 output level

@@ -9,7 +9,7 @@
 * intrinsic gain is only about 20 at these lengths. Node x1p drives outp.
 * The compensation and both CMFB networks are separate cells, so that each
 * instance sets its own compensation and a testbench can break every loop.
-.subckt ota_core inp inn outp outn x1p x1n ctrl1 ctrl2 vbp vbn1 vbnc avdd vss
+.subckt ota_core inp inn outp outn x1p x1n ctrl1 ctrl2 vbp vbnc avdd vss
 
 * Tail, 80 uA. L = 2 um keeps its conductance low, which weakens a positive
 * common-mode path through the floating summing nodes and the input pair.
@@ -19,20 +19,15 @@ xm0  tail vbp   avdd avdd sg13_lv_pmos w=80u l=2u   ng=16 as=16.7p ad=15.2p ps=9
 xm1  x1p  inp   tail tail sg13_lv_pmos w=40u l=1u   ng=4  as=10.6p ad=7.6p  ps=62.1u pd=41.5u
 xm2  x1n  inn   tail tail sg13_lv_pmos w=40u l=1u   ng=4  as=10.6p ad=7.6p  ps=62.1u pd=41.5u
 
-* stage-1 cascodes, at the current density of the stage-2 cascodes
+* stage-1 cascodes, at the density of the vbnc diode
 xm3c x1p  vbnc  s1p  vss  sg13_lv_nmos w=10u l=0.5u ng=4  as=2.65p ad=1.9p  ps=17.1u pd=11.5u
 xm4c x1n  vbnc  s1n  vss  sg13_lv_nmos w=10u l=0.5u ng=4  as=2.65p ad=1.9p  ps=17.1u pd=11.5u
 
-* Stage-1 loads, 40/2 um per side in 2.5 um fingers. Their mismatch sets
-* most of the input offset, so they are long and large (16 times the area of
-* the 10/0.5 um loads at the same W/L). Half of each load is steered by
-* ctrl1 and half sits on vbn1, the level that the refresh caps store for
-* ctrl1. A smaller steered share lost the common mode at start-up at
-* slow_cold, where the fixed part outdrew the input pair.
-xm3  s1p  vbn1  vss  vss  sg13_lv_nmos w=20u l=2u   ng=8  as=4.5p  ad=3.8p  ps=28.6u pd=23.0u
-xm4  s1n  vbn1  vss  vss  sg13_lv_nmos w=20u l=2u   ng=8  as=4.5p  ad=3.8p  ps=28.6u pd=23.0u
-xm3s s1p  ctrl1 vss  vss  sg13_lv_nmos w=20u l=2u   ng=8  as=4.5p  ad=3.8p  ps=28.6u pd=23.0u
-xm4s s1n  ctrl1 vss  vss  sg13_lv_nmos w=20u l=2u   ng=8  as=4.5p  ad=3.8p  ps=28.6u pd=23.0u
+* Stage-1 loads. They are kept short so that their gate load on ctrl1 stays
+* below the sense caps, which holds the stage-1 CMFB firm while its refresh
+* caps are away.
+xm3  s1p  ctrl1 vss  vss  sg13_lv_nmos w=10u l=0.5u ng=4  as=2.65p ad=1.9p  ps=17.1u pd=11.5u
+xm4  s1n  ctrl1 vss  vss  sg13_lv_nmos w=10u l=0.5u ng=4  as=2.65p ad=1.9p  ps=17.1u pd=11.5u
 
 * stage-2 drivers, 200 uA each, in 2.5 um fingers like their replicas
 xm5  s2p  x1p   vss  vss  sg13_lv_nmos w=50u l=0.5u ng=20 as=10.2p ad=9.5p  ps=63.2u pd=57.6u
@@ -141,7 +136,7 @@ xcn rzn outn     cap_cmim w=21.6u l=21.6u
 * Left open, they kept 1 to 2 % of the last output through the Miller caps,
 * and the summing nodes sampled it through the input pair's capacitance.
 .subckt ota_residue inp inn outp outn vcm phi1 phi1b phi2 phi2b vbp vbp2 vbn1 vbn2 vbnc avdd dvdd vss
-xcore inp  inn  outp  outn x1p x1n ctrl1 ctrl2 vbp vbn1 vbnc avdd vss ota_core
+xcore inp  inn  outp  outn x1p x1n ctrl1 ctrl2 vbp vbnc avdd vss ota_core
 xcm1  x1p  x1n  ctrl1 vbn2 vbn1 phi1 phi2 vss ota_cmfb_low
 xcm2  outp outn ctrl2 vcm  vbp2 phi1 phi1b phi2 phi2b dvdd vss ota_cmfb
 xcc   outp outn x1p   x1n  vss ota_miller_residue
@@ -150,7 +145,7 @@ xrst1 x1p  x1n  phi2  phi2b dvdd vss tgate_small
 
 * ---------------------------------------------------------------- sample and hold
 .subckt ota_sample_hold inp inn outp outn vcm phi1 phi1b phi2 phi2b vbp vbp2 vbn1 vbn2 vbnc avdd dvdd vss
-xcore inp  inn  outp  outn x1p x1n ctrl1 ctrl2 vbp vbn1 vbnc avdd vss ota_core
+xcore inp  inn  outp  outn x1p x1n ctrl1 ctrl2 vbp vbnc avdd vss ota_core
 xcm1  x1p  x1n  ctrl1 vbn2 vbn1 phi1 phi2 vss ota_cmfb_low
 xcm2  outp outn ctrl2 vcm  vbp2 phi1 phi1b phi2 phi2b dvdd vss ota_cmfb
 xcc   outp outn x1p   x1n  vss ota_miller_sample_hold

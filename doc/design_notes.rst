@@ -97,8 +97,7 @@ of 46 against 100 ps), so 1 to 2 ns of non-overlap and a 0.3 ns early lead
 cannot come from gate delays alone, and an rppd with a MIM cap still spread
 1.48 times. The next phase now starts a fixed delay after the other phase's
 early copy ends, through an rppd into an NMOS gate capacitance, whose
-threshold moves against the gate delays over corners. Section 1.22 later
-replaced these delays by rppd ramps driven from clk_n.
+threshold moves against the gate delays over corners.
 
 1.9 Comparator memory and offset
 --------------------------------
@@ -149,10 +148,6 @@ its ramp widened the spread, and a PMOS capacitor sensed near Vtn narrowed
 it to 1.05 to 1.35 ns. Alone it takes 332 timepoints and 0.47 s per cycle.
 Its non-overlap does not wait for the other phase to fall, so it rests on
 matched delays, with 26 to 48 ps of margin to the 1 to 2 ns window.
-
-The lead and gap of this generator were later retimed from rppd ramps
-(section 1.22); it now has 62 devices and costs about 6 % more
-Newton iterations per macro cycle.
 
 1.13 Trim estimate bias
 -----------------------
@@ -411,15 +406,6 @@ typical, slow_cold, slow_hot and fast_hot (``signoff sim`` map_gain,
 extracted), so the step is about 0.006 per code here, and code 7 is
 nearer the 1.9825 target than code 6 by either step.
 
-With the core of section 1.21 the map-gain bench at typical read 1.98991,
-1.98395 and 1.97725 at codes 6, 7 and 8 (``signoff sim`` with ``--at
-trim_code``, extracted), a step of 0.0060 and 0.0067 against about 0.0049
-on the schematic. The C-only extraction shows why: each summing node sees
-1.0 to 2.4 fF of wire to its own side's trim nets (sumn to t0 0.98 fF, t1
-1.01 fF, t2 1.96 fF, t3 2.42 fF), beside 2.35 fF a unit, and up to 2.4 fF
-to the other side's (sumn to the p side's t2). Routing the trim nets clear
-of the summing nodes, behind a vss shield, is the next fix.
-
 1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
 
@@ -430,41 +416,29 @@ and A0 falls to 70.0 dB at slow_hot, 65.6 dB at fast_hot and 62.6 dB at
 ff, 1.08 V, 125 C against the 72 dB budget (schematic, ota_gain). At -40 C
 the load's Vds is the 10 uA rppd drop of the bias block, which bcs
 resistors take from 0.177 to 0.146 V, leaving 19 mV of the 50 mV margin at
-ss, 1.08 V (ota_headroom, crossed passives), with the earlier core.
+ss, 1.08 V (ota_headroom, crossed passives). Not mended in this revision.
 
-The core was then redesigned and drawn. Its stage-1 loads are 40/2 um per
-side (16 times the area at the same W/L), half on vbn1 and half steered
-by ctrl1, and the cascode gate comes from a 0.27/0.5 um diode at 10 uA
-instead of an rppd drop, so the cascode sources sit at that diode's extra
-overdrive, which follows Vdsat. The settled start levels of the short
-benches were read again from 40-cycle runs of the map-gain deck from zero
-on the new core (section 1.25).
-
-The new core on the schematic (``signoff sim``, ota_gain and ota_headroom
-at the locked corners and the crossings of section 3): the margin above
-Vdsat at -40 C is 80.2 mV at slow_cold, 53.4 mV at ff, 1.32 V, -40 C, 98.9
-mV at ss, 1.32 V, -40 C and 92.9 mV at ss, 1.08 V, -40 C with bcs passives
-(budget 50 mV, met; it was 19 mV there). A0 is 77.0 and 77.1 dB at typical
-and slow_cold but stays short at 125 C: 68.7 dB at slow_hot, 67.5 dB at
-fast_hot, 64.1 dB at ff, 1.08 V, 125 C and 68.1 dB at ff with wcs passives
-(budget 72 dB). At 125 C the stage-1 cascodes are 102 to 153 mV below
-saturation at full swing (ota_headroom; the old core: 70 to 75 mV). The
-residue-referred and S/H offsets of section 2 moved to 8.41 and 6.87 mV
-(budgets 10 and 5 mV).
-
-Two other fixes of A0 were tried before the redesign. Raising the stage-1
-level through narrower driver fingers lowered A0 at every corner (61.4 to
-64.1 dB at ff, 1.08 V, 125 C), because the input pair left saturation and
-the driver's gm fell, and dropping the stage-1 cascode gave 70.1 dB at
-typical. At 125 C the tail node is vcmi + Vsg, about 0.61 V at ff, and
-after the input pair's 0.21 V the cascode and the load, at about 0.2 V of
-Vdsat each, do not fit. A vcmi that follows the PMOS threshold, so that the
-tail stays near 0.72 V, is the next fix. With a quarter of the load
-steered instead of half, the residue OTA locked at start-up at slow_cold
-with its outputs 472 mV high. The worst common-mode loop margin fell from
-82 to 88 deg to 51.5 deg (ss, 1.08 V, -40 C, bcs passives; limit 45 deg),
-and the residue loop's margin at ff, 1.08 V, 125 C is 69.6 deg against the
-OTA's 70 deg budget (stability, schematic; it was 69.1 deg).
+A redesign of the core was drawn and simulated on the schematic, but it is
+not in this revision, because its extraction has not been through the
+sign-off benches and its start levels were estimated, not read from a run.
+Its stage-1 loads are 40/2 um per side (16 times the area at the same W/L),
+half on vbn1 and half steered by ctrl1, and the cascode gate comes from a
+0.27/0.5 um diode at 10 uA instead of an rppd drop. On the schematic this
+gave a margin above Vdsat of 92.9 mV at ss, 1.08 V, -40 C with bcs passives
+and 53.4 mV at ff, 1.32 V, -40 C, and a residue-referred offset of 8.41 mV
+and an S/H offset of 6.87 mV (worst of mean +- 3 sigma, 20 samples, budgets
+10 and 5 mV). A0 stayed short at 125 C: 68.7 dB at slow_hot, 67.5 dB at
+fast_hot and 64.1 dB at ff, 1.08 V, 125 C. Raising the stage-1 level
+through narrower driver fingers, the fix first proposed here, lowered A0
+at every corner (61.4 to 64.1 dB at ff, 1.08 V, 125 C), because the input
+pair left saturation and the driver's gm fell, and dropping the stage-1
+cascode gave 70.1 dB at typical. At 125 C the tail node is vcmi + Vsg,
+about 0.61 V at ff, and after the input pair's 0.21 V the cascode and the
+load, at about 0.2 V of Vdsat each, do not fit. A vcmi that follows the
+PMOS threshold, so that the tail stays near 0.72 V, is the next fix. With a
+quarter of the load steered instead of half, the residue OTA locked at
+start-up at slow_cold with its outputs 472 mV high. The worst common-mode
+loop margin fell from 82 to 88 deg to 51 to 59 deg (limit 45 deg).
 
 1.22 Clock lead and non-overlap at fast, cold crossings
 -------------------------------------------------------
@@ -595,24 +569,6 @@ and 0.387 to 0.588 mV in the five mismatch samples at typical. A
 reference run takes 82,000 to 101,000 Newton iterations, four to six
 times a short run.
 
-The levels were read again in the same way for the OTA core of section
-1.21 (its ctrl1 sits 66 mV lower, since half of each load is on vbn1).
-With the old levels the map gain at typical read 1.9565; with the new ones
-1.98395, at code 7, and the trim bench chose code 7 again (estimate 1.9834
-against a one-step gain of 1.9839, 0.024 %; ``signoff sim``, extracted).
-
-The same start failed at the crossed conditions of section 3. A deck
-picks its table by temperature and supply alone, so at ff, 1.08 V, 125 C
-it took slow_hot's levels (vbp 0.497 V against 0.594 V), at ff, 1.32 V,
--40 C and ss, 1.32 V, -40 C slow_cold's, and the settling bench read
-0.057, 0.197 and 0.093 % (limit 0.05 %) from levels that had not settled.
-In the crossed-passives configuration the residue stage was a schematic,
-whose net names the extraction's .ic lines do not reach. Each crossing
-now has its own table, read from a 40-cycle run from zero at that
-crossing, which ``make crossed`` names with ``--at start_table=N``, and
-the crossed-passives configuration takes the extraction. The settling
-error then read 0.0142, 0.0131 and 0.0025 % at those three crossings.
-
 2. Block offsets
 ================
 
@@ -644,20 +600,6 @@ times the core's instead of 1.3, which points to a second source of about
 1.5 mV sigma in the S/H outside the core, not yet isolated. Offset
 cancellation in the S/H's idle phase would cover it whatever it is.
 
-The new core is in this revision, and the residue stage is now drawn, so
-the residue offset was measured again on its extraction (``signoff sim``
-residue_offset, 20 samples, seed 1, typical, with the S/H hold plates'
-20 fF wire loads that the bench had left out): mean 1.34 mV, sigma 3.31
-mV, worst of mean +- 3 sigma 11.3 mV against the 10 mV budget. Without
-mismatch the extraction reads 0.70 mV; on the schematic the 20 samples'
-mean was -0.20 mV (that nominal run was not made). The drawing's two sides are not wired alike: from the C-only
-extraction, outp carries 30 fF more than outn, x1p 17 fF more than x1n,
-the S/H-side inputs shp 18 fF more than shn, csp 8.5 fF more than csn and
-sump 4.7 fF less than sumn. A mirrored route of the two sides is the next
-fix. The sigma, 3.31 mV against 2.73 mV on the schematic, differs by
-about the spread that 20 samples give (about 16 %), and the draws differ
-too, since the flat extraction orders the devices differently.
-
 3. Crossed corners
 ==================
 
@@ -669,28 +611,18 @@ Each block's shortest bench ran once at ff, 1.08 V, 125 C; ff, 1.32 V,
 parameter vdd_digital does not follow vdd, so the supply crossings set
 both. The tgate, comparator, coarse ADC, clock phases, start-up and
 settling met their budgets at every crossing, the clock phases after the
-change of section 1.22, when clock_timing was run again alone. With the
-core of section 1.21, ota_gain, ota_headroom, stability, startup and
-settling were run again at every crossing (the others hold no OTA and were
-not): start-up left at most 14.9 mV of common-mode error (ff with wcs
-passives; limit 20 mV) and the settling error read 0.0025 to 0.0142 %
-(limit 0.05 %), each from its crossing's own start table (section 1.25).
-The following table gives the figures that missed a block budget.
+change of section 1.22, when clock_timing was run again alone. The
+following table gives the figures that missed a block budget.
 
-=============  ======================  =========  ==============================================
+=============  ======================  =========  =============================================
 block          figure                  budget     failing cases
-=============  ======================  =========  ==============================================
-OTA            A0                      >= 72 dB   64.1 dB (ff, 1.08 V, 125 C), 68.1 dB (ff, wcs)
-OTA            residue phase margin    >= 70 deg  69.6 deg (ff, 1.08 V, 125 C)
-=============  ======================  =========  ==============================================
-
-These are the figures of the core of section 1.21 (``signoff sim`` of
-each OTA bench at each crossing, schematic). With the earlier core the
-table also held the margin above Vdsat, 37 mV at ff, 1.32 V, -40 C and 19
-mV at ss with bcs passives, and A0 was 62.6 dB at ff, 1.08 V, 125 C and
-66.4 dB at ff with wcs passives, with a residue margin there of 69.1 deg.
+=============  ======================  =========  =============================================
+OTA            A0                      >= 72 dB   62.6 dB (ff, 1.08 V, 125 C), 66.4 dB (ff, wcs)
+OTA            residue phase margin    >= 70 deg  69.1 deg (ff, 1.08 V, 125 C)
+OTA            margin above Vdsat      >= 50 mV   37 mV (ff, 1.32 V, -40 C), 19 mV (ss, bcs)
+=============  ======================  =========  =============================================
 
 The locked rows at these cases were not run, and no locked row of the
 stability bench (60 deg) fails. The OTA also misses its A0 budget at the
-locked slow_hot (68.7 dB) and fast_hot (67.5 dB). These cases are listed in
+locked slow_hot (70.0 dB) and fast_hot (65.6 dB). These cases are listed in
 ``signoff/pending`` until section 1.21 is mended.

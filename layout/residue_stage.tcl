@@ -385,14 +385,8 @@ end_row
 abba nmos 2.5 0.5 10 {s2p x1p vss vss} {s2n x1n vss vss} {vss vss vss vss}
 end_row
 
-# stage-1 loads, the half on vbn1 and the half on ctrl1
-abba nmos 2.5 2 4 {s1p vbn1 vss vss} {s1n vbn1 vss vss} {vss vss vss vss}
-end_row
-
-abba nmos 2.5 2 4 {s1p ctrl1 vss vss} {s1n ctrl1 vss vss} {vss vss vss vss}
-end_row
-
-# stage-1 cascodes, driver copy, its cascode
+# stage-1 loads and cascodes, driver copy, its cascode
+abba nmos 2.5 0.5 2 {s1p ctrl1 vss vss} {s1n ctrl1 vss vss} {vss vss vss vss}
 abba nmos 2.5 0.5 2 {x1p vbnc s1p vss} {x1n vbnc s1n vss} {vss vss vss vss}
 abba nmos 2.5 0.5 1 {sz x1p vss vss} {sz x1n vss vss} {vss vss vss vss}
 mos nmos 2.5 0.5 4 z vbnc sz vss
