@@ -97,7 +97,8 @@ of 46 against 100 ps), so 1 to 2 ns of non-overlap and a 0.3 ns early lead
 cannot come from gate delays alone, and an rppd with a MIM cap still spread
 1.48 times. The next phase now starts a fixed delay after the other phase's
 early copy ends, through an rppd into an NMOS gate capacitance, whose
-threshold moves against the gate delays over corners.
+threshold moves against the gate delays over corners. Section 1.22 later
+replaced these delays by rppd ramps driven from clk_n.
 
 1.9 Comparator memory and offset
 --------------------------------
@@ -148,6 +149,10 @@ its ramp widened the spread, and a PMOS capacitor sensed near Vtn narrowed
 it to 1.05 to 1.35 ns. Alone it takes 332 timepoints and 0.47 s per cycle.
 Its non-overlap does not wait for the other phase to fall, so it rests on
 matched delays, with 26 to 48 ps of margin to the 1 to 2 ns window.
+
+The lead and gap of this generator were later retimed from rppd ramps
+(section 1.22); it now has 62 devices and costs about 6 % more
+Newton iterations per macro cycle.
 
 1.13 Trim estimate bias
 -----------------------
@@ -406,6 +411,18 @@ typical, slow_cold, slow_hot and fast_hot (``signoff sim`` map_gain,
 extracted), so the step is about 0.006 per code here, and code 7 is
 nearer the 1.9825 target than code 6 by either step.
 
+The C-only extraction of revision acc00ea (section 1.21), whose routes
+are this revision's, shows the cause of the step and of an offset of the
+drawn stage. Each summing node sees 1.0 to 2.4 fF of wire to its own
+side's trim nets (sumn to t0 0.98 fF, t1 1.01 fF, t2 1.96 fF, t3 2.42 fF),
+beside 2.35 fF a unit, and up to 2.4 fF to the other side's (sumn to the
+p side's t2). The two sides are not wired alike either: outp carries 30 fF
+more than outn, x1p 17 fF more than x1n, shp 18 fF more than shn and csp
+8.5 fF more than csn, and csn couples 4.1 fF to sump against 1.4 fF from
+csp to sumn. Routing the trim and bottom-plate nets clear of the summing
+nodes behind a vss shield, with mirrored routes for the two sides, is the
+next fix.
+
 1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
 
@@ -418,9 +435,9 @@ the load's Vds is the 10 uA rppd drop of the bias block, which bcs
 resistors take from 0.177 to 0.146 V, leaving 19 mV of the 50 mV margin at
 ss, 1.08 V (ota_headroom, crossed passives). Not mended in this revision.
 
-A redesign of the core was drawn and simulated on the schematic, but it is
-not in this revision, because its extraction has not been through the
-sign-off benches and its start levels were estimated, not read from a run.
+A redesign of the core was drawn, simulated and taken through the
+sign-off run, but it is not in this revision, because that run's
+whole-macro deck stopped at fast_hot (below).
 Its stage-1 loads are 40/2 um per side (16 times the area at the same W/L),
 half on vbn1 and half steered by ctrl1, and the cascode gate comes from a
 0.27/0.5 um diode at 10 uA instead of an rppd drop. On the schematic this
@@ -439,6 +456,31 @@ PMOS threshold, so that the tail stays near 0.72 V, is the next fix. With a
 quarter of the load steered instead of half, the residue OTA locked at
 start-up at slow_cold with its outputs 472 mV high. The worst common-mode
 loop margin fell from 82 to 88 deg to 51 to 59 deg (limit 45 deg).
+
+Revision acc00ea took the redesigned core in, with the short benches'
+start levels read again from 40-cycle runs from zero on it, and the trim
+bench at typical chose code 7 again (estimate 1.9834 against a one-step
+gain of 1.9839, 0.024 %). Its sign-off run (``.ci/run`` in a fresh clone,
+extracted stage, code 7) gave a map gain of 1.98395, 1.98474, 1.98186
+and 1.97998 at typical, slow_cold, slow_hot and fast_hot, a settling error
+of 0.0052 % at slow_cold and 0.0169 % at slow_hot, and residue, S/H and
+common-mode margins of 75.7, 75.5 and 55.4 deg at typical and 69.8, 69.9
+and 57.7 deg at fast_hot (stability, schematic). The stage's closed-loop
+margin at fast_hot was 60.44 deg (stage_loop, extracted), and the whole
+macro at typical gave 24 good words, a largest residue of 0.245 V, a
+rarest decision share of 23 % and 1.48 mW (``signoff sim``). But the
+whole-macro deck at fast_hot stopped with 'timestep too small' at 18.803
+us, 3 ns after a falling clk edge, where the comparators' strobe fires
+(the stop of section 1.17, which trap at xtrtol 7 and a 2 ns step had run
+through with the earlier core at every corner). The sign-off run was then
+ended by hand, so the other macro runs and the supply-rejection runs of
+that revision gave no figure. The deck settings were not changed to get past it in the
+time left, and the earlier core stays in this revision. On that revision's
+extraction the residue-referred offset read 11.3 mV worst of mean +- 3
+sigma (mean 1.34 mV, sigma 3.31 mV, 20 samples, typical), 0.70 mV of it
+without mismatch, and the trim step 0.0060 to 0.0067 (map gain 1.98991,
+1.98395 and 1.97725 at codes 6, 7 and 8, typical). Both follow from the
+drawing's routes, which are common to both cores (section 1.20).
 
 1.22 Clock lead and non-overlap at fast, cold crossings
 -------------------------------------------------------
