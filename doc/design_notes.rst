@@ -642,6 +642,55 @@ times the core's instead of 1.3, which points to a second source of about
 1.5 mV sigma in the S/H outside the core, not yet isolated. Offset
 cancellation in the S/H's idle phase would cover it whatever it is.
 
+That excess was then traced on the redesigned core, and it has no source
+outside the core. The S/H's noise gain is 1.91, not 1.3: the input pair's
+gate capacitance and the summing-node wiring add about 0.35 pF to the
+0.39 pF of Ch, so beta is about 0.52, where architecture section 4 and
+the comment of ota_miller_sample_hold assume 0.8. The offset was split by
+device group in copies of the sample_hold_offset deck at typical, with
+the residue stage and coarse ADC replaced by capacitors (schematic, plain
+ngspice). Mismatch was kept in one group at a time through the kit's
+mm_ok, in a copy of the mismatch cards where mm_ok = 0 divides the spread
+by 1e20 instead of skipping the draw, so that each group keeps the
+sample's random numbers; the groups add up to the full deck within
+0.02 mV in three samples. Mismatch outside the S/H moved the held offset
+by under 0.01 mV, the gates, resets and both CMFB networks by under 0.001
+mV, the hold and Miller caps by 0.009 mV rms and the summing-node switches
+by 0.108 mV rms. Each core gate was then moved by 2 mV without mismatch,
+and the following table gives each sensitivity times the kit's threshold
+spread for that device.
+
+=======================  ==============  ============  =========
+group                    held mV per mV  device sigma  S/H sigma
+=======================  ==============  ============  =========
+input pair               1.906           0.35 mV       0.94 mV
+fixed loads, 20/2 um     1.233           0.62 mV       1.08 mV
+steered loads, 20/2 um   1.195           0.62 mV       1.04 mV
+stage-1 cascodes         0.076           1.74 mV       0.19 mV
+stage-2 drivers          0.083           0.78 mV       0.09 mV
+stage-2 loads            0.024           0.35 mV       0.02 mV
+=======================  ==============  ============  =========
+
+The stage-1 loads give 70 % of the variance of the 1.78 mV total. A
+larger pair would raise the noise gain as much as it lowers its own
+spread, and a larger Ch would load the residue stage. On top of the
+redesigned core, the S/H then got a core of its own: the fixed half of
+each stage-1 load as two 40/2 um devices in series, the steered half one
+25/3 um device, and 110 fF stage-1 CMFB caps. ota_core and the residue
+stage are unchanged. In 20 samples at typical (``signoff sim``
+sample_hold_offset, seed 1, schematic) the S/H read 4.71 mV worst of mean
++- 3 sigma (mean 0.19 mV, sigma 1.51 mV), within the 5 mV budget, with an
+S/H phase margin of 68.3 to 75.3 deg over the four corners, a start-up
+error of 5.4 mV at slow_cold and an S/H A0 of 77.3 dB at typical and
+68.5 dB at fast_hot. Single 40/4 um loads made the held value jump by up
+to 43 mV between cycles; a 40/4 um fixed half drew more than the 2 um vbn1
+replica, so ctrl1 sat 36 mV under vbn1; stacking both halves made ctrl1
+drive four times the gate and the held value wander by 7.8 mV; 50 fF CMFB
+caps left 45.1 deg of common-mode margin at slow_cold; and a 30/3 um
+steered half put ctrl1 12 mV under vbn1 and the start-up error at 23.9 mV
+(limit 20 mV). This S/H core comes into the macro with the redesigned
+core, and its settling, map gain and start levels have not been run yet.
+
 3. Crossed corners
 ==================
 
