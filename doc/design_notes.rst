@@ -611,6 +611,20 @@ and 0.387 to 0.588 mV in the five mismatch samples at typical. A
 reference run takes 82,000 to 101,000 Newton iterations, four to six
 times a short run.
 
+The same start failed at the crossed conditions of section 3. A deck
+picks its table by temperature and supply alone, so at ff, 1.08 V, 125 C
+it took slow_hot's levels (vbp 0.497 V against 0.594 V), and at ff, 1.32
+V, -40 C and ss, 1.32 V, -40 C slow_cold's. With the core of revision
+acc00ea the settling bench read 0.057, 0.197 and 0.093 % there (limit
+0.05 %), from levels that had not settled, and in the crossed-passives
+configuration the residue stage was a schematic, whose net names the
+extraction's .ic lines do not reach. Each crossing now has its own table,
+read from a 40-cycle run from zero at that crossing, which ``make
+crossed`` names with ``--at start_table=N``, and the crossed-passives
+configuration takes the extraction. With this revision's core the
+settling error at the seven crossings is then 0.0045 to 0.0244 % (ff,
+1.08 V, 125 C), extracted stage.
+
 2. Block offsets
 ================
 
@@ -702,8 +716,10 @@ Each block's shortest bench ran once at ff, 1.08 V, 125 C; ff, 1.32 V,
 parameter vdd_digital does not follow vdd, so the supply crossings set
 both. The tgate, comparator, coarse ADC, clock phases, start-up and
 settling met their budgets at every crossing, the clock phases after the
-change of section 1.22, when clock_timing was run again alone. The
-following table gives the figures that missed a block budget.
+change of section 1.22, when clock_timing was run again alone, and the
+settling bench after each crossing got its own start table (section 1.25;
+0.0045 to 0.0244 %, limit 0.05 %). The following table gives the figures
+that missed a block budget.
 
 =============  ======================  =========  =============================================
 block          figure                  budget     failing cases
