@@ -99,11 +99,12 @@ The block benches were also run outside CI at crossed conditions and in
 20-sample mismatch runs (`make -j 3 crossed`, `make offsets`, schematic).
 The tgate, comparator, coarse ADC, clock phases (after the change of
 design notes section 1.22), start-up and settling met their budgets at
-every crossing, and both comparator thresholds met their offset budget
-(11.4 and 10.9 mV worst of mean +- 3 sigma, budget 15 mV). The following
-table gives what missed a block budget. Each case is listed in
-`signoff/pending` and explained in the design notes, sections 1.21, 1.24
-and 2.
+every crossing, the settling bench from each crossing's own start table
+(design notes, section 1.25), and both comparator thresholds met their
+offset budget (11.4 and 10.9 mV worst of mean +- 3 sigma, budget 15 mV).
+The following table gives what missed a block budget. Each case is
+listed in `signoff/pending` and explained in the design notes, sections
+1.21, 1.24 and 2.
 
 | block | figure | budget | result |
 |---|---|---|---|
@@ -112,6 +113,13 @@ and 2.
 | OTA | A0 | >= 72 dB | 62.6 dB at ff, 1.08 V, 125 C; 65.6 dB at fast_hot |
 | OTA | margin above Vdsat at -40 C | >= 50 mV | 19 mV at ss, 1.08 V with bcs passives |
 | residue stage, extracted | phase margin in the residue loop | >= 70 deg | 60.2 to 65.5 deg |
+
+A redesigned OTA core, with 40/2 um stage-1 loads and a Vdsat-tracking
+cascode bias, meets the headroom budget at every crossing and the
+residue-referred offset budget on the schematic. It was taken through a
+sign-off run (revision acc00ea), but that run's whole-macro deck stopped
+with 'timestep too small' at fast_hot, so it is not in this revision
+(design notes, section 1.21).
 
 ## 3. Run time
 
@@ -173,7 +181,7 @@ The following make targets serve the layout and the runs outside CI.
 |---|---|
 | `make layout` | draws the residue stage into build/layout/residue_stage.gds, extracts it and merges its fingers (part of `make build`) |
 | `make layout-picture` | remakes doc/residue_stage_layout.png |
-| `make -j 3 crossed` | the block benches at the crossed corners, figures in build/signoff/crossed/figures.txt |
+| `make -j 3 crossed` | the block benches at the crossed corners, the settling bench from each crossing's own start table, figures in build/signoff/crossed/figures.txt |
 | `make offsets` | the 20-sample mismatch runs of the comparators, the S/H and the residue stage |
 | `make review-runs` | switch on-resistance at slow_cold and recovery from a driven conversion |
 
