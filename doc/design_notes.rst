@@ -421,7 +421,40 @@ more than outn, x1p 17 fF more than x1n, shp 18 fF more than shn and csp
 8.5 fF more than csn, and csn couples 4.1 fF to sump against 1.4 fF from
 csp to sumn. Routing the trim and bottom-plate nets clear of the summing
 nodes behind a vss shield, with mirrored routes for the two sides, is the
-next fix.
+fix.
+
+That fix was drawn on the redesigned core (revision e460c4c, not in this
+revision). The summing nodes leave the array on metal5 trunks over a
+2.4 um metal4 vss strip, beyond the outermost plate, with the Cs, Cf and
+trim trunks outside them and no trunk under a plate. Each side keeps its
+trim units in its own half of the trim rows, the negative side drawn as
+the mirror image of the positive one, and both sides' trunks and rails
+are mirrored about the centre line. The following table compares the two
+drawings (extracted, typical unless named; ``signoff sim``, and ``signoff
+run`` of signoff/residue_stage.toml, which passed DRC, LVS, the layout
+fault and its rows on e460c4c).
+
+==================================  ==================  ==================
+figure                              first drawing       mirrored drawing
+==================================  ==================  ==================
+sumn to t0n, t1n, t2n, t3n          0.99 to 2.42 fF     0.29 to 2.05 fF
+summing node to other side's trim   up to 2.44 fF       0.001 fF or less
+sump to csn                         4.14 fF             0.21 fF
+sump to sumn                        11.9 fF             2.26 fF
+largest p/n wire difference         outp, +20.5 %       outp, +2.3 %
+map gain step, codes 6, 7, 8        0.0060, 0.0067      0.0055, 0.0051
+residue offset without mismatch     0.70 mV             0.067 mV
+residue offset, mean +- 3 sigma     11.3 mV             8.26 mV
+stage phase margin at fast_hot      60.4 deg            62.0 deg
+stage settling error at slow_hot    0.0250 %            0.0108 %
+area                                66,008 um2          60,314 um2
+==================================  ==================  ==================
+
+The step still misses 0.005. Magic finds 0.14 fF between the plates of
+each 1.2 um unit inside the kit's cell, beside its 2.35 fF, and the unit's
+own top-plate drop and its neighbours' add about 0.11 fF. Without any
+drawn wire the cell's own share would still leave the step near 0.0052,
+an estimate that was not run.
 
 1.21 OTA stage-1 stack at 125 C, and with fast resistors when cold
 ------------------------------------------------------------------
