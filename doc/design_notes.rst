@@ -423,8 +423,8 @@ csp to sumn. Routing the trim and bottom-plate nets clear of the summing
 nodes behind a vss shield, with mirrored routes for the two sides, is the
 fix.
 
-That fix was drawn on the redesigned core (revision e460c4c, not in this
-revision). The summing nodes leave the array on metal5 trunks over a
+That fix was drawn on the redesigned core (e460c4c on the branch route,
+not in this revision). The summing nodes leave the array on metal5 trunks over a
 2.4 um metal4 vss strip, beyond the outermost plate, with the Cs, Cf and
 trim trunks outside them and no trunk under a plate. Each side keeps its
 trim units in its own half of the trim rows, the negative side drawn as
@@ -721,7 +721,7 @@ stage-2 loads            0.024           0.35 mV       0.02 mV
 The stage-1 loads give 70 % of the variance of the 1.78 mV total. A
 larger pair would raise the noise gain as much as it lowers its own
 spread, and a larger Ch would load the residue stage. On top of the
-redesigned core, the S/H then got a core of its own: the fixed half of
+redesigned core (branch shoff), the S/H then got a core of its own: the fixed half of
 each stage-1 load as two 40/2 um devices in series, the steered half one
 25/3 um device, and 110 fF stage-1 CMFB caps. ota_core and the residue
 stage are unchanged. In 20 samples at typical (``signoff sim``
