@@ -721,9 +721,9 @@ stage-2 loads            0.024           0.35 mV       0.02 mV
 The stage-1 loads give 70 % of the variance of the 1.78 mV total. A
 larger pair would raise the noise gain as much as it lowers its own
 spread, and a larger Ch would load the residue stage. On top of the
-redesigned core (branch shoff), the S/H then got a core of its own: the fixed half of
-each stage-1 load as two 40/2 um devices in series, the steered half one
-25/3 um device, and 110 fF stage-1 CMFB caps. ota_core and the residue
+redesigned core (branch shoff), the S/H then got a core of its own: the
+fixed half of each stage-1 load as two 40/2 um devices in series, the
+steered half one 25/3 um device, and 110 fF stage-1 CMFB caps. ota_core and the residue
 stage are unchanged. In 20 samples at typical (``signoff sim``
 sample_hold_offset, seed 1, schematic) the S/H read 4.71 mV worst of mean
 +- 3 sigma (mean 0.19 mV, sigma 1.51 mV), within the 5 mV budget, with an
