@@ -37,7 +37,7 @@ deck and signoff's LVS. Its C-only extraction, with the parallel fingers
 of each device merged as one finger times m (design notes, section 1.20),
 replaces its schematic in every deck. The other blocks are schematics with
 estimated wire loads. The figures below were made by one sign-off run,
-`.ci/run` in a fresh clone of revision cf6bf15, which runs `signoff run` on
+`.ci/run` in a fresh clone of revision 86288fe, which runs `signoff run` on
 `signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
 mismatch samples, and on `signoff/residue_stage.toml`. signoff labels
 every macro row "on the schematic", but every deck that instantiates the
@@ -52,7 +52,7 @@ those five rows failing, and SIGNOFF PASS for the residue stage.
 | row | limit | typical | slow_cold | slow_hot | fast_hot | bench | view |
 |---|---|---|---|---|---|---|---|
 | map gain (trim code 7) | 1.970 to 1.995 | 1.9808 | 1.9819 | 1.9797 | 1.9753 | map_gain | extracted stage |
-| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0086 % | 0.0250 % | not a row | settling | extracted stage |
+| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0088 % | 0.0266 % | not a row | settling | extracted stage |
 | held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.349 mV | 0.343 mV | 0.375 mV | 0.379 mV | supply_rejection | extracted stage |
 | the same, five mismatch samples at typical | <= 2 mV rms | 0.384 to 0.575 mV | | | | supply_rejection | extracted stage |
 | residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability | schematic |
@@ -140,8 +140,9 @@ cycle is not met.
 | this revision (trap, xtrtol 7, 2 ns, extracted stage) | 360 | 1,844 | 9.5 s |
 
 The following table gives each long bench's CPU time in the sign-off run
-above (ngspice's own time, one thread each, eight runs sharing the eight
-cores for most of the run).
+of revision cf6bf15, whose long benches and circuits are this revision's
+(ngspice's own time, one thread each, eight runs sharing the eight cores
+for most of the run).
 
 | testbench | clock cycles | CPU time for one run |
 |---|---|---|
@@ -157,6 +158,13 @@ The runs that print `rusage` took 31,000 CPU seconds in the sign-off
 own settling runs print none. `.ci/run` took 4,904 s (82 minutes) of wall
 time on 8 cores, against the plan's 60 minutes, because ten long runs on
 eight cores take two rounds of about 2,450 s each.
+
+The sign-off run of this revision (86288fe) took the same Newton
+iterations (macro 420,059 to 466,780, map gain 16,377 to 18,310,
+supply rejection 117,000 to 130,000 for its two runs), but it shared the
+machine with three to four other simulations, so its ngspice times rose
+to 3,440 to 3,888 s a macro run, and its wall time is no measure of the
+run's cost.
 
 ## 4. Use
 
