@@ -46,8 +46,11 @@ drive their own phases and build the OTA loops from ota_core and its
 cells, so their figures are schematic; the residue stage's phase margin on
 its extraction comes from its closed-loop response (stage_loop). The model
 and the logic flow are not built yet, so their rows are open in
-`signoff/pending`. That run ended SIGNOFF OPEN for the macro, with only
-those five rows failing, and SIGNOFF PASS for the residue stage.
+`signoff/pending`. The trim row, the fifth mismatch sample of the macro
+and the residue stage's own table come from the sign-off run of
+cf6bf15, whose circuits and decks for those runs are this revision's.
+That run ended SIGNOFF OPEN for the macro, with only those five rows
+failing, and SIGNOFF PASS for the residue stage.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | bench | view |
 |---|---|---|---|---|---|---|---|
