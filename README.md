@@ -46,11 +46,8 @@ drive their own phases and build the OTA loops from ota_core and its
 cells, so their figures are schematic; the residue stage's phase margin on
 its extraction comes from its closed-loop response (stage_loop). The model
 and the logic flow are not built yet, so their rows are open in
-`signoff/pending`. The trim row, the fifth mismatch sample of the macro
-and the residue stage's own table come from the sign-off run of
-cf6bf15, whose circuits and decks for those runs are this revision's.
-That run ended SIGNOFF OPEN for the macro, with only those five rows
-failing, and SIGNOFF PASS for the residue stage.
+`signoff/pending`. That run ended SIGNOFF OPEN for the macro, with only
+those five rows failing, and SIGNOFF PASS for the residue stage.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | bench | view |
 |---|---|---|---|---|---|---|---|
@@ -166,8 +163,8 @@ The sign-off run of this revision (86288fe) took the same Newton
 iterations (macro 420,059 to 466,780, map gain 16,377 to 18,310,
 supply rejection 117,000 to 130,000 for its two runs), but it shared the
 machine with three to four other simulations, so its ngspice times rose
-to 3,440 to 3,888 s a macro run, and its wall time is no measure of the
-run's cost.
+to 3,440 to 3,888 s a macro run and `.ci/run` took 7,066 s (118
+minutes), which is no measure of the run's cost.
 
 ## 4. Use
 
