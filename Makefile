@@ -74,8 +74,9 @@ review-runs: build
 	$(SIGNOFF) sim signoff/ataxic_dither.toml switch_ron --corner slow_cold
 	$(SIGNOFF) sim signoff/ataxic_dither.toml recovery --corner typical
 
-# Block benches at crossed corners, one signoff sim for each crossing and
-# bench, three at a time (make -j 3 crossed). Supply and temperature
+# Block benches, map gain and the whole macro at crossed corners, one
+# signoff sim for each crossing and bench (make -j 8 crossed; a whole-macro
+# run takes about 25 minutes of one core). Supply and temperature
 # crossings move a locked corner with --at, and vdd_digital is set with
 # vdd because it does not follow it. Crossed passives take the corners of
 # benches/crossed/crossed_passives.toml. switch_ron and clock_timing never
@@ -83,7 +84,8 @@ review-runs: build
 # is gathered in build/signoff/crossed/figures.txt.
 CROSSED_OUT      := build/signoff/crossed
 CROSSED_BENCHES  := switch_ron ota_gain ota_headroom stability comparator_delay \
-                    coarse_adc_transfer coarse_adc_load clock_timing startup settling
+                    coarse_adc_transfer coarse_adc_load clock_timing startup settling \
+                    map_gain macro
 CROSSED_DIGITAL  := switch_ron clock_timing
 CROSSINGS        := fast_hot_1v08 fast_hot_cold slow_cold_1v32 typical_passives_wcs \
                     typical_passives_bcs slow_cold_passives_bcs fast_hot_passives_wcs
@@ -102,7 +104,7 @@ crossed_fast_hot_passives_wcs  := $(CROSSED_PASSIVES) --corner fast_hot_passives
 
 # The benches that start from settled levels take the crossing's own table
 # (ataxic_dither/stimuli.py, CROSSED_STARTS, after the four locked corners).
-CROSSED_STARTED := settling
+CROSSED_STARTED := settling map_gain
 crossed_fast_hot_1v08_start          := --at start_table=4
 crossed_fast_hot_cold_start          := --at start_table=5
 crossed_slow_cold_1v32_start         := --at start_table=6

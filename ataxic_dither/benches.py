@@ -77,7 +77,8 @@ def macro(record):
     strobes = measure.sample(time, column(record, "word_valid"), after) > level
     bits = [measure.sample(time, column(record, f"word{bit}"), after) for bit in range(7, -1, -1)]
     words = measure.bits_to_words(bits, level)
-    return measure.macro_figures(held, decided, strobes, words)
+    seeded = measure.sample(time, column(record, "sel"), after) > level
+    return measure.macro_figures(held, decided, strobes, words, seeded)
 
 
 # ---------------------------------------------------------------- one-step gain

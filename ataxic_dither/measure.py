@@ -138,18 +138,49 @@ def settling_error_pct(sampled, final, step):
 
 # ---------------------------------------------------------------- whole macro
 
-def macro_figures(held, decided, strobes, words, settled_after=20):
-    """Residue range, decision share and good words of one run.
+THRESHOLD = 0.125              # coarse ADC thresholds, +-Vref/4
+DECISION_BAND = 0.020          # no decision is judged this close to a threshold
+
+
+def decision_errors(held, decided, threshold=THRESHOLD, band=DECISION_BAND):
+    """Iterations whose decision disagrees with their own held residue.
+
+    Residues within band of either threshold are left out, because the
+    comparators' offsets may place them on either side.
+    """
+    held = np.asarray(held, dtype=float)
+    decided = np.asarray(decided, dtype=int)
+    if held.size != decided.size or held.size == 0:
+        raise MeasureError("held residues and decisions do not pair up")
+    if not np.all(np.isfinite(held)):
+        raise MeasureError("a held residue is not a number")
+    expected = (held > threshold).astype(int) - (held < -threshold).astype(int)
+    clear = np.abs(np.abs(held) - threshold) > band
+    return int(np.count_nonzero(clear & (decided != expected)))
+
+
+def reseeds(seeded):
+    """Seeded iterations that follow an unseeded one. The logic's reset
+    hold keeps sel high into the first judged iterations, and is no
+    reseed."""
+    seeded = np.asarray(seeded, dtype=bool)
+    return int(np.count_nonzero(seeded[1:] & ~seeded[:-1]))
+
+
+def macro_figures(held, decided, strobes, words, seeded, settled_after=20):
+    """Residue range, decision share, good words, reseeds and decision
+    errors of one run.
 
     held, decided: one entry per iteration from the release, in order.
     strobes, words: logic outputs per iteration; a strobe at iteration k
-    carries the word of decisions k-7 .. k.
+    carries the word of decisions k-7 .. k. seeded: whether sel was high
+    in that iteration's phi1, so that the S/H took the seed pins.
     """
     held = np.asarray(held, dtype=float)
     decided = np.asarray(decided, dtype=int)
     if held.size != decided.size or held.size <= settled_after:
         raise MeasureError("held residues and decisions do not cover the run")
-    if len(strobes) != held.size or len(words) != held.size:
+    if len(strobes) != held.size or len(words) != held.size or len(seeded) != held.size:
         raise MeasureError("logic outputs do not cover the run")
     shares = [np.mean(decided == d) for d in (1, 0, -1)]
     good = 0
@@ -161,6 +192,8 @@ def macro_figures(held, decided, strobes, words, settled_after=20):
         "residue_peak_after20_v": float(np.max(np.abs(held[settled_after:]))),
         "decision_min_pct": float(100 * min(shares)),
         "good_words": good,
+        "reseeds": reseeds(seeded),
+        "decision_errors": decision_errors(held, decided),
     }
 
 

@@ -109,6 +109,28 @@ let times[3] = dn_fall - dn_phi2f
 let decision_time_ns = vecmax(times)*1e9
 let decision_time_min_ns = vecmin(times)*1e9
 
+* ---------------------------------------------------------------- strobe
+* Cycle 12, 1 mV above the up threshold. The strobe falls after its RC
+* ramp from phi2. By then the up preamplifier's output must be still. Its
+* signal is its move since the offset was stored (phi1e falling), and the
+* figure is that signal's change over the last 0.5 ns before the strobe,
+* as a share of the signal at the strobe. Both latch nodes must be back
+* below a tenth of dvdd before the next phi1 starts.
+meas tran store_end   when v(phi1e)=$&half fall=1 td=1290n
+meas tran strobe_fall when v(xadc.strobe_n)=$&half fall=1 td=1295n
+let strobe_delay_ns = (strobe_fall - up_phi2)*1e9
+let preamp = v(xadc.xcmp_up.pre_p) - v(xadc.xcmp_up.pre_n)
+let preamp_from = strobe_fall - 0.5n
+meas tran preamp_stored find preamp at=$&store_end
+meas tran preamp_strobe find preamp at=$&strobe_fall
+meas tran preamp_before find preamp at=$&preamp_from
+let preamp_change_pct = 100*abs(preamp_strobe - preamp_before)/abs(preamp_strobe - preamp_stored)
+let tenth = v(dvdd)[0]/10
+let latch_sum = v(xadc.xcmp_up.latch_a) + v(xadc.xcmp_up.latch_b)
+meas tran latch_reset when latch_sum=$&tenth fall=1 td=1340n
+meas tran phi1_next   when v(phi1)=$&half rise=1 td=1340n
+let latch_reset_margin_ns = (phi1_next - latch_reset)*1e9
+
 * ---------------------------------------------------------------- selects
 * Mid-phi1 samples of cycles 12, 13, 25 and 26 expect mid, up, mid and dn,
 * and every select must be low in phi2.
@@ -150,6 +172,9 @@ echo "threshold_dn_mv = $&threshold_dn_mv"
 echo "threshold_error_mv = $&threshold_error_mv"
 echo "decision_time_ns = $&decision_time_ns"
 echo "decision_time_min_ns = $&decision_time_min_ns"
+echo "strobe_delay_ns = $&strobe_delay_ns"
+echo "preamp_change_pct = $&preamp_change_pct"
+echo "latch_reset_margin_ns = $&latch_reset_margin_ns"
 echo "select_errors = $&select_errors"
 echo "select_margin_ns = $&select_margin_ns"
 echo "power_uw = $&power_uw"

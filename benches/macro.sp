@@ -10,8 +10,10 @@ whole macro from reset, 200 iterations in autonomous mode
 
 .include include/macro_core.sp
 .include include/macro_logic.sp
+.include include/step_marks.sp
 
 .param release = 1u
+.param first_fall = {release+100n}
 
 * ---------------------------------------------------------------- supplies
 vavdd avdd_source 0 {vdd}
@@ -42,20 +44,20 @@ rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
 * The run starts from zero node voltages with the supplies on (uic), like a
-* power-up, because the latches have no single operating point. trap
-* takes a quarter fewer Newton iterations here than gear, and a 2 ns
-* largest step about a tenth fewer timepoints than 1 ns. Longer steps and
-* a higher trtol stop the run (design notes, section 1.17). KLU takes
-* about 5 % less CPU time than the default solver. Only the decks that
-* start under uic take it, because its operating point of the map-gain
-* deck failed where the default solver's converged.
-.option method=trap klu
+* power-up, because the latches have no single operating point. trap,
+* damped by xmu 0.45, with xtrtol 50 from the configuration and a 5 ns
+* largest step, runs through only with the step marks of step_marks.sp
+* (design notes, section 1.26). KLU takes about 5 % less CPU time than the
+* default solver. Only the decks that start under uic take it, because its
+* operating point of the map-gain deck failed where the default solver's
+* converged.
+.option method=trap xmu=0.45 klu
 .control
-save clk v(xdut.shp) v(xdut.shn) dec_up dec_dn word_valid
+save clk sel v(xdut.shp) v(xdut.shn) dec_up dec_dn word_valid
 + word7 word6 word5 word4 word3 word2 word1 word0
 + avdd dvdd vrefp vrefn vcm iref vavdd#branch vdvdd#branch
 + vvrefp#branch vvrefn#branch vvcm#branch
-tran 0.5n 24.45u 0 2n uic
+tran 0.5n 24.45u 0 5n uic
 rusage all
 
 * power over the 200 judged iterations, edges 35 to 234
@@ -66,10 +68,10 @@ let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 
 let held = v(xdut.shp) - v(xdut.shn)
-linearize held clk dec_up dec_dn word_valid word7 word6 word5 word4 word3 word2 word1 word0
+linearize held clk sel dec_up dec_dn word_valid word7 word6 word5 word4 word3 word2 word1 word0
 set wr_singlescale
 set wr_vecnames
-wrdata macro.dat held clk dec_up dec_dn word_valid
+wrdata macro.dat held clk sel dec_up dec_dn word_valid
 + word7 word6 word5 word4 word3 word2 word1 word0
 .endc
 

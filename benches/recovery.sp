@@ -12,8 +12,10 @@ recovery from a driven input near the repelling point
 
 .include include/macro_core.sp
 .include include/macro_logic.sp
+.include include/step_marks.sp
 
 .param release = 1u
+.param first_fall = {release+100n}
 .param switch = 6u
 
 * ---------------------------------------------------------------- supplies
@@ -42,17 +44,17 @@ rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
 * The run starts from zero node voltages with the supplies on (uic), like a
-* power-up, because the latches have no single operating point. trap
-* takes a quarter fewer Newton iterations here than gear, and a 2 ns
-* largest step about a tenth fewer timepoints than 1 ns. Longer steps and
-* a higher trtol stop the run (design notes, section 1.17). KLU takes
-* about 5 % less CPU time than the default solver. Only the decks that
-* start under uic take it, because its operating point of the map-gain
-* deck failed where the default solver's converged.
-.option method=trap klu
+* power-up, because the latches have no single operating point. trap,
+* damped by xmu 0.45, with xtrtol 50 from the configuration and a 5 ns
+* largest step, runs through only with the step marks of step_marks.sp
+* (design notes, section 1.26). KLU takes about 5 % less CPU time than the
+* default solver. Only the decks that start under uic take it, because its
+* operating point of the map-gain deck failed where the default solver's
+* converged.
+.option method=trap xmu=0.45 klu
 .control
 save clk mode v(xdut.shp) v(xdut.shn)
-tran 0.5n 13u 0 2n uic
+tran 0.5n 13u 0 5n uic
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk mode

@@ -13,13 +13,11 @@ supply rejection, held residue with a 37 MHz square on avdd
 * 4. After one cycle the common-mode loops had not yet reached their state
 * under the square, and the first residue at fast_hot moved by 0.28 mV.
 
-* trtol 7 (configured 20): at 20 the run without the square stopped on NaN
-* at fast_hot, 3 ns after a falling clk edge (design notes, section 1.14).
-.option trtol=7
-
 .include include/macro_core.sp
 .include include/supply_rejection_stimuli.sp
 .include include/macro_start.sp
+.include include/step_marks.sp
+.param first_fall = 0
 
 .param square_amplitude = 0.1
 
@@ -48,6 +46,9 @@ rinn inn_source inn 200
 * middle decision) are held at the settled levels of the nearest corner
 * (.ic) while ngspice finds it. Each run starts from it and not from zero,
 * which saves the 20 cycles that the common-mode loops took to settle.
+* trap damped by xmu 0.45, at the configured trtol of 20 (design notes,
+* section 1.26)
+.option method=trap xmu=0.45
 .csparam start_supply = {vdd}
 .control
 * levels of the nearest corner
@@ -70,7 +71,7 @@ if start_table_index >= 0
 end
 
 save clk v(xdut.shp) v(xdut.shn)
-tran 0.5n $&stop_time 0 1n
+tran 0.5n $&stop_time 0 2n
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk
@@ -80,7 +81,7 @@ wrdata supply_kicked.dat held clk
 
 alterparam square_amplitude = 0
 reset
-tran 0.5n $&stop_time 0 1n
+tran 0.5n $&stop_time 0 2n
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 linearize held clk

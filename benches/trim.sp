@@ -13,7 +13,9 @@ trim estimate from sixteen 12-iteration driven conversions
 
 .include include/macro_core.sp
 .include include/macro_logic.sp
+.include include/step_marks.sp
 .include include/trim_stimuli.sp
+.param first_fall = {release+100n}
 
 * ---------------------------------------------------------------- supplies
 vavdd avdd_source 0 {vdd}
@@ -38,17 +40,17 @@ rinn inn_source inn 200
 
 * ---------------------------------------------------------------- analysis
 * The run starts from zero node voltages with the supplies on (uic), like a
-* power-up, because the latches have no single operating point. trap
-* takes a quarter fewer Newton iterations here than gear, and a 2 ns
-* largest step about a tenth fewer timepoints than 1 ns. Longer steps and
-* a higher trtol stop the run (design notes, section 1.17). KLU takes
-* about 5 % less CPU time than the default solver. Only the decks that
-* start under uic take it, because its operating point of the map-gain
-* deck failed where the default solver's converged.
-.option method=trap klu
+* power-up, because the latches have no single operating point. trap,
+* damped by xmu 0.45, with xtrtol 50 from the configuration and a 5 ns
+* largest step, runs through only with the step marks of step_marks.sp
+* (design notes, section 1.26). KLU takes about 5 % less CPU time than the
+* default solver. Only the decks that start under uic take it, because its
+* operating point of the map-gain deck failed where the default solver's
+* converged.
+.option method=trap xmu=0.45 klu
 .control
 save clk inp inn v(xdut.shp) v(xdut.shn) dec1 dec0 dec_first
-tran 0.5n $&stop_time 0 2n uic
+tran 0.5n $&stop_time 0 5n uic
 rusage all
 let held = v(xdut.shp) - v(xdut.shn)
 let level = v(inp) - v(inn)

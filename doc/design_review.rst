@@ -11,8 +11,13 @@ through it. A second reading of the plan against the specification added
 three cases on the logic, the supply-rejection bench and reset. A third
 reading, after the first whole circuit had run, added eight cases on run
 time, chaotic figures, offsets, crossed corners, extraction and the planted
-faults (DR-16 to DR-23). Each case below held for the plan as it then
-stood, and the architecture now carries its fix.
+faults (DR-16 to DR-23). A fourth reading, of the revision with the drawn
+residue stage and of the plan for the mixed-signal decks, added cases on
+the stops of those decks, their cost, a looser reltol, the map gain at a
+crossing and decisions that a reseed hides (DR-24 to DR-27 and DR-30 to
+DR-32; DR-28, DR-29, DR-33 and DR-34 of the same reading are not yet
+recorded here). Each case below held for the plan as it then stood, and
+the architecture now carries its fix.
 
 2. Findings
 ===========
@@ -241,3 +246,74 @@ otherwise.
      - The fault entries (the layout fault is in
        ``signoff/residue_stage.toml``; the others are listed in
        ``signoff/pending``)
+   * - DR-24
+     - At ff, 1.32 V and -40 C the whole-macro deck stopped with 'timestep
+       too small' 2.96 ns after a falling clk edge, where the strobe fires.
+       The step grows along the strobe's RC ramp and the next one spans the
+       strobe, the latch's regeneration and the SR latch.
+     - high
+     - The mixed-signal decks bound the step across every edge cluster with
+       breakpoint sources that drive nothing of the macro (step marks, a
+       simulator aid), and the whole macro runs at the seven crossings of
+       ``make crossed`` as well.
+     - The macro rows at the four corners and in the five samples; the
+       crossed macro runs (design notes, section 1.26)
+   * - DR-25
+     - The sign-off held about 35,000 CPU seconds and ``.ci/run`` took
+       4,704 to 5,792 s of 7,200 s on 8 cores, before the model's block runs
+       and three more faults. No landing could pass on a 2-core machine.
+     - high
+     - After DR-24 the decks with the logic run at xtrtol 50 with a 5 ns
+       largest step and damped trap, and supply_rejection at the configured
+       trtol 20, with reltol kept at 1e-4.
+     - The README's run-time table and the CI time of each landing (the
+       60-minute bar is not met; ``signoff/pending``)
+   * - DR-26
+     - reltol = 1e-3 in the macro deck halved the iterations but lost an up
+       decision at a held residue of 198 mV, and the loop reseeded.
+     - medium
+     - None to the plan; reltol stays 1e-4 in every deck.
+     - The [spice] options of both configurations; the decision_errors and
+       reseeds rows
+   * - DR-27
+     - At ff, 1.08 V and 125 C map_gain read 1.9718 (code 7), 0.0018 inside
+       the window, because A0 falls to 62.6 dB there.
+     - medium
+     - map_gain runs at every crossing of ``make crossed`` from that
+       crossing's own start table, and a crossing outside the window is
+       listed in ``signoff/pending``. The trim target and step follow DR-33.
+     - The crossed map_gain runs (design notes, section 3)
+   * - DR-30
+     - The 60-minute bar did not follow from the cycle budget: at 1,250
+       Newton iterations a cycle two rounds of nine macro runs on eight
+       cores end near 53 minutes before the build, the tests and the faults,
+       which signoff runs last. The budget was also measured over the reset
+       hold at typical alone.
+     - high
+     - The bar counts the slowest whole-macro run of the sign-off, at most
+       1,100 iterations a cycle (aim 850), and the 2-core case is stated
+       with its CPU time.
+     - The README's run-time table (the bar is not met;
+       ``signoff/pending``)
+   * - DR-31
+     - Plain gate delays spread 2.8 times over the corners against a
+       non-overlap window of 1 to 2 ns, a sense stage with hysteresis still
+       regenerates inside a long step, and comparator_delay drives an ideal
+       strobe, so no row could see a change of the strobe.
+     - high
+     - The clock and the strobe keep their RC ramps and the decks carry the
+       step marks. coarse_adc_transfer prints the strobe delay, the
+       preamplifier's movement before the strobe and the latch reset margin,
+       and its two thresholds have rows of the project's own at +-15 mV.
+     - The rows coarse_threshold_up and coarse_threshold_down at the four
+       corners; coarse_adc_transfer and clock_timing in ``make crossed``
+   * - DR-32
+     - Under faster settings a wrong decision was followed by a reseed,
+       which puts the seed in place of the bad residue, so every range,
+       share and word row still passed.
+     - high
+     - The macro bench prints reseeds and decision errors (a decision
+       against its own held residue more than 20 mV from both thresholds).
+     - The rows reseeds and decision_errors, with their mismatch rows, at
+       every corner and sample; the crossed macro runs
+

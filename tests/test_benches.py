@@ -106,7 +106,7 @@ def test_supply_rejection_ignores_the_held_input():
 
 # ---------------------------------------------------------------- whole macro
 
-def test_macro_figures_from_a_record():
+def macro_record():
     cycles = benches.MACRO_FIRST_EDGE + benches.ITERATIONS + 1
     record = clock_record(cycles)
     edges = rise_times(cycles)
@@ -135,12 +135,41 @@ def test_macro_figures_from_a_record():
     for bit in range(8):
         record[f"word{bit}"] = bits[bit]
 
+    # sel high through the reset hold, which reaches into the first two
+    # judged iterations as in the deck, then for one phi1 at iteration 60
+    sel = np.where(time < judged[2] - 50e-9, VDD, 0.0)
+    sel[(time >= judged[60] - 50e-9) & (time < judged[61] - 50e-9)] = VDD
+    record["sel"] = sel
+    return record, held, decided
+
+
+def test_macro_figures_from_a_record():
+    record, held, _ = macro_record()
     figures = benches.macro(record)
     assert figures["good_words"] == 25
     assert figures["residue_peak_v"] == pytest.approx(max(abs(v) for v in held))
+    assert figures["reseeds"] == 1
+    assert figures["decision_errors"] == 0
 
-    record["word3"] = np.zeros_like(time)
+    record["word3"] = np.zeros_like(record["time"])
     assert benches.macro(record)["good_words"] < 25
+
+
+def test_macro_counts_a_decision_against_its_own_held_residue():
+    record, held, decided = macro_record()
+    time = record["time"]
+    judged = rise_times(benches.MACRO_FIRST_EDGE + benches.ITERATIONS + 1)[benches.MACRO_FIRST_EDGE:]
+    middle = next(k for k, (x, d) in enumerate(zip(held, decided)) if d == 0 and abs(x) < 0.08)
+    window = (time >= judged[middle] - 20e-9) & (time < judged[middle + 1] - 20e-9)
+    record["dec_up"] = np.where(window, VDD, record["dec_up"])
+    assert benches.macro(record)["decision_errors"] == 1
+
+
+def test_macro_needs_the_sel_record():
+    record, _, _ = macro_record()
+    del record["sel"]
+    with pytest.raises(MeasureError):
+        benches.macro(record)
 
 
 # ---------------------------------------------------------------- settling
@@ -257,6 +286,46 @@ def test_settled_decks_start_in_phi1(deck):
         clock = re.search(r"^vclk clk_source 0 pulse\(([^)]*)\)", handle.read(), re.M).group(1).split()
     assert clock[:3] == ["{vdd_digital}", "0", "0"]
     assert float(clock[3].rstrip("n")) + float(clock[5].rstrip("n")) == pytest.approx(stimuli.FIRST_RISE * 1e9)
+
+
+STEP_MARK_DECKS = {
+    # deck: first falling clk edge, from the deck's own clock source
+    "benches/macro.sp": "{release+100n}",
+    "benches/trim.sp": "{release+100n}",
+    "benches/recovery.sp": "{release+100n}",
+    "benches/supply_rejection.sp": "0",
+}
+
+
+@pytest.mark.parametrize("deck", sorted(STEP_MARK_DECKS))
+def test_mixed_signal_decks_carry_the_step_marks(deck):
+    text = pathlib.Path(deck).read_text()
+    assert re.search(r"^\.include include/step_marks\.sp$", text, re.M)
+    first_fall = re.search(r"^\.param first_fall = (\S+)$", text, re.M)
+    assert first_fall and first_fall.group(1) == STEP_MARK_DECKS[deck]
+    clock = re.search(r"^vclk +clk_source +0 pulse\(([^)]*)\)", text, re.M).group(1).split()
+    if clock[0] == "0":
+        # low at first: delay to the rise, then the rise and the width
+        assert clock[2:6] == ["{release+50n}", "0.2n", "0.2n", "49.8n"]
+    else:
+        assert clock[2:3] == ["0"]
+
+
+def test_step_marks_are_a_quarter_nanosecond_apart():
+    text = pathlib.Path("benches/include/step_marks.sp").read_text()
+    sources = re.findall(r"^vmark\S* (\S+) 0 pulse\(0 1 \{first_fall\+([\d.]+)n\} (\S+) (\S+) (\S+) 100n\)$",
+                         text, re.M)
+    assert len(sources) == 9
+    loads = re.findall(r"^rmark\S* (\S+) 0 1k$", text, re.M)
+    assert sorted(loads) == sorted(node for node, *_ in sources)
+    corners = []
+    for _, delay, rise, width, fall in sources:
+        assert (rise, width, fall) == ("0.25n", "0.25n", "0.25n")
+        corners += [float(delay) + 0.25 * k for k in range(4)]
+    falling = sorted(c for c in corners if c < 50)
+    rising = sorted(c - 50 for c in corners if c >= 50)
+    assert falling == pytest.approx([0.5 + 0.25 * k for k in range(24)])
+    assert rising == pytest.approx([0.25 * k for k in range(12)])
 
 
 def test_settled_start_holds_a_middle_decision():

@@ -113,10 +113,70 @@ def test_macro_figures_of_the_ideal_map():
     strobes = [k % 8 == 7 for k in range(200)]
     words = [measure.corrected_word(decided[k - 7:k + 1]) if k % 8 == 7 else 0
              for k in range(200)]
-    figures = measure.macro_figures(held, decided, strobes, words)
+    figures = measure.macro_figures(held, decided, strobes, words, [False] * 200)
     assert figures["good_words"] == 25
     assert figures["residue_peak_v"] <= 0.26
     assert figures["decision_min_pct"] > 15
+    assert figures["reseeds"] == 0
+    assert figures["decision_errors"] == 0
+
+
+def test_reseeds_count_the_seeded_iterations():
+    held, decided = ideal_run(200)
+    seeded = [False] * 200
+    seeded[40] = seeded[170] = True
+    figures = measure.macro_figures(held, decided, [False] * 200, [0] * 200, seeded)
+    assert figures["reseeds"] == 2
+    # the end of the reset hold at the start of the window is no reseed
+    seeded[0] = seeded[1] = True
+    figures = measure.macro_figures(held, decided, [False] * 200, [0] * 200, seeded)
+    assert figures["reseeds"] == 2
+    seeded[199] = True
+    figures = measure.macro_figures(held, decided, [False] * 200, [0] * 200, seeded)
+    assert figures["reseeds"] == 3
+
+
+# ---------------------------------------------------------------- decision errors
+
+def test_right_decisions_on_every_branch_are_no_errors():
+    held = [0.2, -0.2, 0.0, 0.3, -0.3, 0.1, -0.1]
+    decided = [1, -1, 0, 1, -1, 0, 0]
+    assert measure.decision_errors(held, decided) == 0
+
+
+@pytest.mark.parametrize("held, decided", [
+    ([0.2, -0.2, 0.0], [0, -1, 0]),      # up lost
+    ([-0.2, 0.2, 0.0], [-1, 0, 0]),      # the same, other order
+    ([0.0, -0.2, 0.2], [0, 1, 1]),       # up where the residue lies below
+    ([-0.2, 0.2, 0.0], [1, 1, 0]),       # the same, other order
+    ([0.0, 0.05, -0.05], [0, -1, 0]),    # down taken in the middle branch
+    ([-0.05, 0.05, 0.0], [0, 1, 0]),     # up taken in the middle branch
+])
+def test_one_wrong_decision_is_counted(held, decided):
+    assert measure.decision_errors(held, decided) == 1
+
+
+def test_decisions_near_a_threshold_are_not_judged():
+    # 19 mV from a threshold is inside the band, 21 mV outside it
+    assert measure.decision_errors([0.144, -0.106, 0.106, -0.144], [0, -1, 1, 0]) == 0
+    assert measure.decision_errors([0.146, -0.104, 0.104, -0.146], [0, -1, 1, 0]) == 4
+
+
+def test_swapped_decision_signs_are_all_errors():
+    held, decided = ideal_run(200)
+    outer = sum(1 for d in decided if d != 0)
+    near = sum(1 for x in held if abs(abs(x) - 0.125) <= 0.02 and abs(x) > 0.125)
+    assert outer > 0
+    assert measure.decision_errors(held, [-d for d in decided]) >= outer - near
+
+
+def test_decision_errors_need_paired_numbers():
+    with pytest.raises(MeasureError):
+        measure.decision_errors([0.0, 0.1], [0])
+    with pytest.raises(MeasureError):
+        measure.decision_errors([], [])
+    with pytest.raises(MeasureError):
+        measure.decision_errors([0.0, float("nan")], [0, 0])
 
 
 def test_macro_figures_catch_a_wrong_word_and_a_late_peak():
@@ -126,26 +186,28 @@ def test_macro_figures_catch_a_wrong_word_and_a_late_peak():
              for k in range(200)]
     words[15] ^= 1
     held[150] = -0.4
-    figures = measure.macro_figures(held, decided, strobes, words)
+    figures = measure.macro_figures(held, decided, strobes, words, [False] * 200)
     assert figures["good_words"] == 24
     assert figures["residue_peak_after20_v"] == pytest.approx(0.4)
     held[5], held[150] = 0.45, 0.1
-    figures = measure.macro_figures(held, decided, strobes, words)
+    figures = measure.macro_figures(held, decided, strobes, words, [False] * 200)
     assert figures["residue_peak_v"] == pytest.approx(0.45)
     assert figures["residue_peak_after20_v"] < 0.3
 
 
 def test_decision_share_takes_the_rarest():
     decided = [1] * 50 + [0] * 120 + [-1] * 30
-    figures = measure.macro_figures([0.0] * 200, decided, [False] * 200, [0] * 200)
+    figures = measure.macro_figures([0.0] * 200, decided, [False] * 200, [0] * 200, [False] * 200)
     assert figures["decision_min_pct"] == pytest.approx(15.0)
     decided = [1] * 30 + [0] * 120 + [-1] * 50
-    figures = measure.macro_figures([0.0] * 200, decided, [False] * 200, [0] * 200)
+    figures = measure.macro_figures([0.0] * 200, decided, [False] * 200, [0] * 200, [False] * 200)
     assert figures["decision_min_pct"] == pytest.approx(15.0)
 
 
 def test_macro_figures_need_the_whole_run():
     with pytest.raises(MeasureError):
-        measure.macro_figures([0.0] * 10, [0] * 10, [False] * 10, [0] * 10)
+        measure.macro_figures([0.0] * 10, [0] * 10, [False] * 10, [0] * 10, [False] * 10)
     with pytest.raises(MeasureError):
-        measure.macro_figures([0.0] * 200, [0] * 200, [False] * 199, [0] * 200)
+        measure.macro_figures([0.0] * 200, [0] * 200, [False] * 199, [0] * 200, [False] * 200)
+    with pytest.raises(MeasureError):
+        measure.macro_figures([0.0] * 200, [0] * 200, [False] * 200, [0] * 200, [False] * 199)
