@@ -111,11 +111,11 @@ let decision_time_min_ns = vecmin(times)*1e9
 
 * ---------------------------------------------------------------- strobe
 * Cycle 12, 1 mV above the up threshold. The strobe falls after its RC
-* ramp from phi2. By then the up preamplifier's output must be still. Its
-* signal is its move since the offset was stored (phi1e falling), and the
-* figure is that signal's change over the last 0.5 ns before the strobe,
-* as a share of the signal at the strobe. Both latch nodes must be back
-* below a tenth of dvdd before the next phi1 starts.
+* ramp from phi2. The up preamplifier's signal is its output's move since
+* the offset was stored (phi1e falling); it is printed at the strobe and
+* as its change over the last 0.5 ns before it, which shows how far the
+* preamplifier still was from settling when the latch fired. Both latch
+* nodes must be back below a tenth of dvdd before the next phi1 starts.
 meas tran store_end   when v(phi1e)=$&half fall=1 td=1290n
 meas tran strobe_fall when v(xadc.strobe_n)=$&half fall=1 td=1295n
 let strobe_delay_ns = (strobe_fall - up_phi2)*1e9
@@ -124,7 +124,8 @@ let preamp_from = strobe_fall - 0.5n
 meas tran preamp_stored find preamp at=$&store_end
 meas tran preamp_strobe find preamp at=$&strobe_fall
 meas tran preamp_before find preamp at=$&preamp_from
-let preamp_change_pct = 100*abs(preamp_strobe - preamp_before)/abs(preamp_strobe - preamp_stored)
+let preamp_strobe_mv = (preamp_strobe - preamp_stored)*1e3
+let preamp_change_mv = (preamp_strobe - preamp_before)*1e3
 let tenth = v(dvdd)[0]/10
 let latch_sum = v(xadc.xcmp_up.latch_a) + v(xadc.xcmp_up.latch_b)
 meas tran latch_reset when latch_sum=$&tenth fall=1 td=1340n
@@ -173,7 +174,8 @@ echo "threshold_error_mv = $&threshold_error_mv"
 echo "decision_time_ns = $&decision_time_ns"
 echo "decision_time_min_ns = $&decision_time_min_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
-echo "preamp_change_pct = $&preamp_change_pct"
+echo "preamp_strobe_mv = $&preamp_strobe_mv"
+echo "preamp_change_mv = $&preamp_change_mv"
 echo "latch_reset_margin_ns = $&latch_reset_margin_ns"
 echo "select_errors = $&select_errors"
 echo "select_margin_ns = $&select_margin_ns"

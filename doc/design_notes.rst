@@ -658,6 +658,126 @@ configuration takes the extraction. With this revision's core the
 settling error at the seven crossings is then 0.0045 to 0.0244 % (ff,
 1.08 V, 125 C), extracted stage.
 
+1.26 Latch events inside a long step
+------------------------------------
+
+At ff, 1.32 V and -40 C the whole-macro deck of the last revision stopped
+with 'timestep too small' at 2.603 us, 2.96 ns after a falling clk edge,
+where the comparators' strobe fires. The strobe is timed by an RC ramp (10
+kOhm rppd into 16 um2 of gate) that an inverter senses near mid-rail. On
+that smooth ramp the step grows, and the next step spans the inverter, the
+strobe, the latch's regeneration and the SR latch at once. With trap,
+xmu 0.45, xtrtol 50 and a 5 ns largest step, the slow_cold deck stopped
+at 1.305 us, 4.59 ns after the second falling edge, which is the strobe
+at that corner.
+
+The strobe keeps its ramp. A strobe timed by gates alone would spread
+about 2.8 times over the corners (sections 1.12 and 1.22), and at
+typical the up preamplifier's signal still moves by 30 % of itself in the
+last 0.5 ns before the latch fires (coarse_adc_transfer,
+preamp_change_pct), so an earlier strobe at the fast corners would move
+the thresholds. A sense stage with hysteresis regenerates on the same
+ramp inside the same step. Two more inverters after the ramp only moved
+the stop (section 1.17). The decks carry a simulator aid instead
+(``benches/include/step_marks.sp``): pulse sources on nodes of their own,
+each loaded by a resistor and connected to nothing of the macro, whose
+corners are timestep breakpoints. ngspice ends a step on each breakpoint,
+restarts the next at a tenth of the breakpoint spacing with backward
+Euler, so the step cannot grow across a sensed ramp. The macro, trim and
+recovery decks and supply_rejection include the marks, and each deck sets
+the start of its first falling clk edge (first_fall).
+
+xtrtol can only be set in the configuration's [spice] options, because a
+deck's own ``.option xtrtol`` line was not taken (0.97 of the iterations
+against 0.72 with it in the configuration). Other options in a deck do
+override the configuration: with ``.option trtol=20`` followed by
+``.option trtol=7``, or ``method=gear`` followed by ``method=trap``, a
+small RC deck took the counts of the later line alone. The macro, trim
+and recovery decks now run trap damped by xmu 0.45, xtrtol 50 and a 5 ns
+largest step. The following table gives the marks that were tried, on the
+first 8.05 us of the slow_cold macro deck (80 cycles, the first 10 with
+the clock stopped; one thread, extracted stage).
+
+==================================================  =======  ==========  ====================================
+marks (breakpoints a cycle)                          points   iterations  whole run
+==================================================  =======  ==========  ====================================
+0.25 ns apart, 0.5 to 6.25 ns after the falling      19,376   81,964      through at every corner and crossing
+edge and 0 to 2.75 ns after the rising edge (36)
+the same without xmu                                 19,703   83,314      not run
+0.5 ns apart over the same windows (20)              15,457   73,759      stopped at ff, 1.32 V, -40 C
+0.25 ns apart over the strobe window alone, 2 to     15,078   72,475      stopped at ff, 1.32 V, -40 C
+5.75 ns after the falling edge (16)
+0.5 ns apart after the falling edge alone (12)       13,656   69,435      not run
+none                                                 708      5,177       stopped at 1.305 us
+==================================================  =======  ==========  ====================================
+
+xmu 0.45 saved 2 % on top of the marks, which already start every
+marked step with backward Euler. With marks 0.5 ns apart on both edges,
+the whole run at ff, 1.32 V, -40 C stopped at 9.003 us, 3.23 ns after a
+falling clk edge, on the strobe again, so the marks stay 0.25 ns apart
+over the strobe window. With marks over the strobe window alone the same crossing stopped at
+16.65 us, on a rising clk edge, where the clock generator's phi1 ramp is
+sensed. The decks therefore keep the first set, marks 0.25 ns apart after
+both edges (``benches/include/step_marks.sp``).
+
+The following table gives the whole-macro runs with these settings
+(``signoff sim``, one thread each, nine to eleven runs on eight cores,
+extracted stage). The last revision's runs took 420,059 to 466,780
+iterations, 1,721 to 1,913 a cycle. The mismatch samples are in the
+sign-off run of README section 3.
+
+====================  ===========  =========  ========  =======  =====  =======  ======  ========
+run                   iterations   a cycle    peak (V)  rarest   words  reseeds  errors  power
+====================  ===========  =========  ========  =======  =====  =======  ======  ========
+typical               292,610      1,199      0.244     26.5 %   24     0        0       1.464 mW
+slow_cold             278,359      1,141      0.245     23.0 %   24     0        0       1.146 mW
+slow_hot              265,630      1,089      0.244     26.0 %   24     0        0       1.246 mW
+fast_hot              286,698      1,175      0.245     24.0 %   24     0        0       1.815 mW
+ff, 1.08 V, 125 C     276,954      1,135      0.244     23.0 %   24     0        0       1.378 mW
+ff, 1.32 V, -40 C     305,722      1,253      0.246     24.0 %   24     0        0       1.748 mW
+ss, 1.32 V, -40 C     302,839      1,241      0.245     21.5 %   24     0        0       1.572 mW
+tt, wcs passives      291,907      1,196      0.247     25.0 %   24     0        0       1.478 mW
+tt, bcs passives      281,034      1,152      0.244     22.0 %   24     0        0       1.450 mW
+ss, bcs passives      277,732      1,138      0.245     24.5 %   24     0        0       1.128 mW
+ff, wcs passives      298,428      1,223      0.243     27.0 %   24     0        0       1.857 mW
+====================  ===========  =========  ========  =======  =====  =======  ======  ========
+
+The peak held residue after iteration 20 equals the peak in every run
+but typical (0.243 V). The runs take 0.61 to 0.69 of the last revision's
+iterations, but the slowest, at a crossing, takes 1,253 a cycle and the
+slowest at a locked corner 1,199, against the bar of 1,100, so the bar is
+not met after three attempts (the first, third and fourth rows of the
+table above) and stays in ``signoff/pending``. The marks set 36 of the
+about 278 points of a cycle, and each starts its next step at a tenth of
+the spacing, so the sparser sets saved 10 to 15 % of the iterations of
+the 8 us runs. What is left is in the circuit: a strobe and phase starts timed by gates with fast
+edges would let the marks go, but gate delays spread 2.8 times over the
+corners (sections 1.12 and 1.22).
+
+On the same circuit, the settings change alone kept the first five judged
+held residues at typical within 42 uV of the last revision's deck (trap,
+xtrtol 7, 2 ns; 3 uV on the three seed values, 13 and 42 uV on the next
+two, 75 uV on the sixth), and power at typical read 1.464 mW against
+1.46 mW.
+
+The supply-rejection deck has no XSPICE device, so the configuration's
+trtol of 20 reaches it once its own ``.option trtol=7`` line is gone, which
+had been kept since the stop at fast_hot of section 1.14. With the marks,
+trap damped by xmu 0.45 and a 2 ns largest step its two runs took 79,068
+Newton iterations at fast_hot against 118,000 to 129,000, and read
+0.3824 mV against 0.379 mV at fast_hot and 0.3490 mV against 0.349 mV at
+typical (a tenth of the margin is 0.16 mV).
+
+Faster settings can also be wrong without stopping, because a wrong outer
+decision in autonomous mode is followed by a reseed, which puts the seed
+in place of the bad residue. The macro bench therefore prints reseeds (sel
+high in a judged phi1 after it was low) and decision errors (a judged
+iteration whose decision disagrees with its own held residue while that
+residue lies more than 20 mV from both thresholds), each with a row at
+zero at every corner and in the five samples. The logic's reset hold keeps
+sel high into the first two judged iterations, so a reseed is counted
+only where sel rises inside the window.
+
 2. Block offsets
 ================
 

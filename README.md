@@ -189,7 +189,7 @@ The following make targets serve the layout and the runs outside CI.
 |---|---|
 | `make layout` | draws the residue stage into build/layout/residue_stage.gds, extracts it and merges its fingers (part of `make build`) |
 | `make layout-picture` | remakes doc/residue_stage_layout.png |
-| `make -j 3 crossed` | the block benches at the crossed corners, the settling bench from each crossing's own start table, figures in build/signoff/crossed/figures.txt |
+| `make -j 8 crossed` | the block benches, map gain and the whole macro at the seven crossed corners, map gain and settling from each crossing's own start table, figures in build/signoff/crossed/figures.txt |
 | `make offsets` | the 20-sample mismatch runs of the comparators, the S/H and the residue stage |
 | `make review-runs` | switch on-resistance at slow_cold and recovery from a driven conversion |
 
