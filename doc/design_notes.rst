@@ -191,8 +191,8 @@ which stopped sooner, replacing the MOS gate capacitors or the rppd
 resistors with ideal parts, or the logic with a sel source, did not remove
 it. The supply-rejection deck, which has no XSPICE device, stopped the
 same way at fast_hot at trtol 20 with a 1 ns step, 3.1 us into its run
-without the square, and ran through at trtol 7 (0.139 mV rms), so it takes
-trtol 7 as well. reltol = 1e-3 was tried and rejected: it halved the
+without the square, and ran through at trtol 7 (0.139 mV rms), so it took
+trtol 7 as well, until section 1.26. reltol = 1e-3 was tried and rejected: it halved the
 iterations again but gave a wrong outer decision 51 mV inside the threshold
 in a 200-iteration run. The likely cause, not confirmed, is the charge
 error that a loose current tolerance leaves on the comparators' floating
@@ -273,18 +273,18 @@ step. The following table gives the settings that were tried on the same
 window. The last three rows were run on the drawn stage's extraction, the
 others on the schematic.
 
-==============================================  ==========  ==========  =================
-settings (reltol 1e-4 in all)                    points      iterations  first five residues
-==============================================  ==========  ==========  =================
-gear, xtrtol 7, 1 ns (last revision)             503         2,453       reference
-trap, xtrtol 7, 2 ns                             349         1,772       within 3 uV
-gear, xtrtol 20, 5 ns                            305         about 1,650 within 11 uV
-trap, xtrtol 20, 2 ns                            237         1,274       within 4 uV
-trap, xtrtol 20, 5 ns                            212         1,228       within 1 uV
-trap, xtrtol 50, 5 ns                            141         about 850   40 uV off, gain 0.0002 low
-trap, xmu 0.45, xtrtol 20, 5 ns                  209         1,218       11 uV from row 2
-trap, xtrtol 7, 2 ns, clock of section 1.22      360         1,851       new circuit
-==============================================  ==========  ==========  =================
+===========================================  ======  ===========  ==========================
+settings (reltol 1e-4 in all)                points  iterations   first five residues
+===========================================  ======  ===========  ==========================
+gear, xtrtol 7, 1 ns (last revision)         503     2,453        reference
+trap, xtrtol 7, 2 ns                         349     1,772        within 3 uV
+gear, xtrtol 20, 5 ns                        305     about 1,650  within 11 uV
+trap, xtrtol 20, 2 ns                        237     1,274        within 4 uV
+trap, xtrtol 20, 5 ns                        212     1,228        within 1 uV
+trap, xtrtol 50, 5 ns                        141     about 850    40 uV off, gain 0.0002 low
+trap, xmu 0.45, xtrtol 20, 5 ns              209     1,218        11 uV from row 2
+trap, xtrtol 7, 2 ns, clock of section 1.22  360     1,851        new circuit
+===========================================  ======  ===========  ==========================
 
 Two kinds of 'timestep too small' stop were found with xtrtol 20. With a
 largest step of 5 to 10 ns the run stopped on the first step after a clock
@@ -341,7 +341,8 @@ because the extraction's wiring capacitors and its nodes make each
 iteration dearer. The bar of half the CPU time per cycle is not met after
 these three attempts. What is left is in the
 circuits: the clock generator's serial edges take about 130 of the points
-of a cycle, and the latch must not fire inside a long step.
+of a cycle, and the latch must not fire inside a long step. Section 1.26
+replaced these settings.
 
 1.18 Wiring of the drawn residue stage
 --------------------------------------
@@ -373,7 +374,7 @@ are drawn with cap_surround 0.03, which leaves 0.39 um of MIM around the
 cut (the deck asks for 0.36 um).
 
 1.20 Extracted netlist of the drawn stage
-----------------------------------------
+-----------------------------------------
 
 The layout draws every finger and every dummy as a device of its own, so
 Magic's netlist of the residue stage holds 374 PSP instances where the
@@ -672,46 +673,52 @@ at 1.305 us, 4.59 ns after the second falling edge, which is the strobe
 at that corner.
 
 The strobe keeps its ramp. A strobe timed by gates alone would spread
-about 2.8 times over the corners (sections 1.12 and 1.22), and at
-typical the up preamplifier's signal still moves by 30 % of itself in the
-last 0.5 ns before the latch fires (coarse_adc_transfer,
-preamp_change_pct), so an earlier strobe at the fast corners would move
-the thresholds. A sense stage with hysteresis regenerates on the same
+about 2.8 times over the corners (sections 1.12 and 1.22), while at
+typical the up preamplifier's signal (1.68 mV at the strobe for 1 mV of
+input) still moved by 0.52 mV over the last 0.5 ns before the latch fired,
+and at slow_cold it had not settled at all (coarse_adc_transfer, section
+3). A strobe that fired earlier at the fast corners would move the
+thresholds, and one that fired later at the slow corners would eat the
+decision time. A sense stage with hysteresis regenerates on the same
 ramp inside the same step. Two more inverters after the ramp only moved
 the stop (section 1.17). The decks carry a simulator aid instead
 (``benches/include/step_marks.sp``): pulse sources on nodes of their own,
 each loaded by a resistor and connected to nothing of the macro, whose
-corners are timestep breakpoints. ngspice ends a step on each breakpoint,
-restarts the next at a tenth of the breakpoint spacing with backward
-Euler, so the step cannot grow across a sensed ramp. The macro, trim and
+corners are timestep breakpoints. ngspice ends a step on each breakpoint
+and starts the next with backward Euler at a tenth of the shorter of the
+last step and the breakpoint spacing, so the step cannot grow across a
+sensed ramp. The macro, trim and
 recovery decks and supply_rejection include the marks, and each deck sets
 the start of its first falling clk edge (first_fall).
 
-xtrtol can only be set in the configuration's [spice] options, because a
-deck's own ``.option xtrtol`` line was not taken (0.97 of the iterations
-against 0.72 with it in the configuration). Other options in a deck do
+xtrtol can only be set in the configuration's [spice] options. In an
+earlier trial a deck's own ``.option xtrtol=20`` line was not taken (0.97
+of the iterations against 0.72 with it in the configuration, first 6.05
+us at typical), and every run log here names the value in force
+('Override trtol to 50 for xspice'). Other options in a deck do
 override the configuration: with ``.option trtol=20`` followed by
 ``.option trtol=7``, or ``method=gear`` followed by ``method=trap``, a
 small RC deck took the counts of the later line alone. The macro, trim
 and recovery decks now run trap damped by xmu 0.45, xtrtol 50 and a 5 ns
 largest step. The following table gives the marks that were tried, on the
 first 8.05 us of the slow_cold macro deck (80 cycles, the first 10 with
-the clock stopped; one thread, extracted stage).
+the clock stopped; one thread, extracted stage). The windows run from 0.5
+to 6.25 ns after each falling clk edge and from 0 to 2.75 ns after each
+rising edge, and the strobe window from 2 to 5.75 ns after the falling
+edge.
 
-==================================================  =======  ==========  ====================================
-marks (breakpoints a cycle)                          points   iterations  whole run
-==================================================  =======  ==========  ====================================
-0.25 ns apart, 0.5 to 6.25 ns after the falling      19,376   81,964      through at every corner and crossing
-edge and 0 to 2.75 ns after the rising edge (36)
-the same without xmu                                 19,703   83,314      not run
-0.5 ns apart over the same windows (20)              15,457   73,759      stopped at ff, 1.32 V, -40 C
-0.25 ns apart over the strobe window alone, 2 to     15,078   72,475      stopped at ff, 1.32 V, -40 C
-5.75 ns after the falling edge (16)
-0.5 ns apart after the falling edge alone (12)       13,656   69,435      not run
-none                                                 708      5,177       stopped at 1.305 us
-==================================================  =======  ==========  ====================================
+==============================================  ======  ==========  ====================================
+marks (breakpoints a cycle)                     points  iterations  whole run
+==============================================  ======  ==========  ====================================
+0.25 ns apart after both edges (36)             19,376  81,964      through at every corner and crossing
+the same without xmu                            19,703  83,314      not run
+0.5 ns apart after both edges (20)              15,457  73,759      stopped at ff, 1.32 V, -40 C
+0.25 ns apart, strobe window alone (16)         15,078  72,475      stopped at ff, 1.32 V, -40 C
+0.5 ns apart after the falling edge alone (12)  13,656  69,435      not run
+none                                            708     5,177       stopped at 1.305 us
+==============================================  ======  ==========  ====================================
 
-xmu 0.45 saved 2 % on top of the marks, which already start every
+xmu 0.45 saved about 2 % on top of the marks, which already start every
 marked step with backward Euler. With marks 0.5 ns apart on both edges,
 the whole run at ff, 1.32 V, -40 C stopped at 9.003 us, 3.23 ns after a
 falling clk edge, on the strobe again, so the marks stay 0.25 ns apart
@@ -754,19 +761,28 @@ the 8 us runs. What is left is in the circuit: a strobe and phase starts timed b
 edges would let the marks go, but gate delays spread 2.8 times over the
 corners (sections 1.12 and 1.22).
 
+In the sign-off run of revision 340a8ce (``.ci/run`` in a fresh clone)
+the four corners took the same counts as above, the five mismatch
+samples 285,800 to 292,416 iterations with no reseed or decision error,
+and the trim deck 286,713 against 450,000.
+
 On the same circuit, the settings change alone kept the first five judged
 held residues at typical within 42 uV of the last revision's deck (trap,
 xtrtol 7, 2 ns; 3 uV on the three seed values, 13 and 42 uV on the next
-two, 75 uV on the sixth), and power at typical read 1.464 mW against
-1.46 mW.
+two, 75 uV on the sixth). Power at typical read 1.464 mW against 1.46 mW,
+and the trim estimate's error 0.0021 % against 0.0059 % (a tenth of the
+margin is 0.0094 %). The map-gain, settling, stability and start-up decks
+did not change, and read as before.
 
 The supply-rejection deck has no XSPICE device, so the configuration's
 trtol of 20 reaches it once its own ``.option trtol=7`` line is gone, which
 had been kept since the stop at fast_hot of section 1.14. With the marks,
 trap damped by xmu 0.45 and a 2 ns largest step its two runs took 79,068
-Newton iterations at fast_hot against 118,000 to 129,000, and read
-0.3824 mV against 0.379 mV at fast_hot and 0.3490 mV against 0.349 mV at
-typical (a tenth of the margin is 0.16 mV).
+Newton iterations at fast_hot against 118,000 to 129,000. In the
+sign-off run it read 0.349 / 0.341 / 0.370 / 0.382 mV at typical /
+slow_cold / slow_hot / fast_hot against 0.349 / 0.343 / 0.375 / 0.379 mV,
+and 0.381 to 0.569 mV in the five samples against 0.384 to 0.575 mV (a
+tenth of the margin is 0.16 mV).
 
 Faster settings can also be wrong without stopping, because a wrong outer
 decision in autonomous mode is followed by a reseed, which puts the seed
@@ -886,3 +902,62 @@ The locked rows at these cases were not run, and no locked row of the
 stability bench (60 deg) fails. The OTA also misses its A0 budget at the
 locked slow_hot (70.0 dB) and fast_hot (65.6 dB). These cases are listed in
 ``signoff/pending`` until section 1.21 is mended.
+
+
+The whole macro and map_gain joined ``make crossed`` with the step marks of
+section 1.26 (``make -j 8 crossed``, extracted stage, code 7; map_gain
+from each crossing's own start table). The macro ran through at every
+crossing with 24 good words and no reseed or decision error (the table of
+section 1.26). The following table gives the map gain at each crossing.
+
+======================  =========
+crossing                map gain
+======================  =========
+ff, 1.08 V, 125 C       1.9718
+ff, 1.32 V, -40 C       1.9804
+ss, 1.32 V, -40 C       1.9823
+tt, wcs passives        1.9816
+tt, bcs passives        1.9797
+ss, bcs passives        1.9801
+ff, wcs passives        1.9783
+======================  =========
+
+Every crossing reads inside 1.970 to 1.995, ff, 1.08 V, 125 C with 0.0018
+to spare, where A0 falls to 62.6 dB (section 1.21).
+
+coarse_adc_transfer now also prints the strobe delay (phi2 to strobe_n at
+half the supply), the up preamplifier's signal at the strobe and its
+change over the 0.5 ns before it (1 mV above the threshold, taken from
+its output when the offset was stored), and the time from the latch's
+reset to the next phi1. clock_timing gives the non-overlap and the lead.
+The following table gives both benches at the four corners and the seven
+crossings (``signoff sim``, schematic). The two thresholds have rows of
+the project's own at +-15 mV at the four corners.
+
+==================  ==========  =======  ============  ===========  ===========  ===========  =====
+condition           thresholds  strobe   preamplifier  change in    latch reset  non-overlap  lead
+                    (mV)        delay    at strobe     last 0.5 ns  to phi1      (ns)         (ns)
+==================  ==========  =======  ============  ===========  ===========  ===========  =====
+typical             +-124.8     1.94 ns  1.68 mV       -0.52 mV     0.84 ns      1.15-1.60    0.40
+slow_cold           +-124.3     2.55 ns  -0.18 mV      +1.89 mV     0.89 ns      1.32-1.92    0.51
+slow_hot            +-124.7     2.27 ns  1.27 mV       -0.22 mV     0.76 ns      1.29-1.87    0.47
+fast_hot            +-124.8     1.68 ns  1.22 mV       -0.53 mV     0.84 ns      1.10-1.51    0.35
+ff, 1.08 V, 125 C   +-124.8     1.78 ns  1.42 mV       -0.49 mV     0.74 ns      1.09-1.59    0.38
+ff, 1.32 V, -40 C   +-125.0     1.69 ns  1.62 mV       -0.22 mV     0.85 ns      1.07-1.44    0.34
+ss, 1.32 V, -40 C   +-124.8     2.07 ns  1.71 mV       -0.69 mV     0.93 ns      1.19-1.68    0.42
+tt, wcs passives    +-124.8     2.09 ns  1.64 mV       -0.47 mV     0.94 ns      1.25-1.73    0.43
+tt, bcs passives    +-124.8     1.78 ns  1.58 mV       -0.67 mV     0.73 ns      1.06-1.48    0.37
+ss, bcs passives    +-124.5     2.22 ns  -0.45 mV      +2.93 mV     0.68 ns      1.13-1.68    0.43
+ff, wcs passives    +-124.9     1.98 ns  1.37 mV       -0.63 mV     1.06 ns      1.33-1.78    0.41
+==================  ==========  =======  ============  ===========  ===========  ===========  =====
+
+At ss, 1.08 V and -40 C the preamplifier has not settled when the strobe
+fires. The phi2 step of its summing nodes first drives its output about
+20 mV the wrong way (seen at typical), and at the strobe it is still
+recovering, 0.18 and 0.45 mV on the wrong side and rising by 1.9 and 2.9
+mV over the last 0.5 ns, so the latch decides on what the preamplifier
+reaches during its regeneration. The thresholds still lie within 0.7 mV of
++-125 mV there and every 1 mV decision of the bench is right, so no budget
+is missed, but the strobe leaves no settling margin at those two
+conditions. A longer strobe ramp would add margin at the cost of decision
+time (4.48 ns at slow_cold, budget 5 ns), and was not made.

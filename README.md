@@ -37,7 +37,7 @@ deck and signoff's LVS. Its C-only extraction, with the parallel fingers
 of each device merged as one finger times m (design notes, section 1.20),
 replaces its schematic in every deck. The other blocks are schematics with
 estimated wire loads. The figures below were made by one sign-off run,
-`.ci/run` in a fresh clone of revision 86288fe, which runs `signoff run` on
+`.ci/run` in a fresh clone of revision 340a8ce, which runs `signoff run` on
 `signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
 mismatch samples, and on `signoff/residue_stage.toml`. signoff labels
 every macro row "on the schematic", but every deck that instantiates the
@@ -53,29 +53,35 @@ those five rows failing, and SIGNOFF PASS for the residue stage.
 |---|---|---|---|---|---|---|---|
 | map gain (trim code 7) | 1.970 to 1.995 | 1.9808 | 1.9819 | 1.9797 | 1.9753 | map_gain | extracted stage |
 | residue settling error at 40 ns | <= 0.05 % | not a row | 0.0088 % | 0.0266 % | not a row | settling | extracted stage |
-| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.349 mV | 0.343 mV | 0.375 mV | 0.379 mV | supply_rejection | extracted stage |
-| the same, five mismatch samples at typical | <= 2 mV rms | 0.384 to 0.575 mV | | | | supply_rejection | extracted stage |
+| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.349 mV | 0.341 mV | 0.370 mV | 0.382 mV | supply_rejection | extracted stage |
+| the same, five mismatch samples at typical | <= 2 mV rms | 0.381 to 0.569 mV | | | | supply_rejection | extracted stage |
 | residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability | schematic |
 | residue stage phase margin, closed-loop response | >= 60 deg | 65.5 | 65.3 | 64.1 | 60.2 | stage_loop | extracted stage |
 | S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability | schematic |
 | worst common-mode loop margin | >= 45 deg | 85.0 | 87.6 | 84.4 | 82.3 | stability | schematic |
 | OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.7 mV | 4.5 mV | 10.0 mV | startup | schematic |
+| coarse ADC up and down thresholds (project row) | +-125 mV +- 15 mV | +-124.8 mV | +-124.3 mV | +-124.7 mV | +-124.8 mV | coarse_adc_transfer | schematic |
 | logic bench failures | 0 | 0 | | | | logic_bench | RTL |
 | unknown logic outputs after reset | 0 | 0 | | | | logic_reset | RTL |
 
 The whole macro with its logic, 200 iterations from the synchronised
 release (macro bench), gave the following figures, which are fresh draws
 of a chaotic path (design notes, section 1.17). The mismatch column gives
-the least and the greatest of the five samples at typical.
+the least and the greatest of the five samples at typical. Reseeds and
+decision errors are rows of the project's own (design notes, section
+1.26): a wrong outer decision would be followed by a reseed, which hides
+it from every other row.
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch | bench |
 |---|---|---|---|---|---|---|---|
 | good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | 24 in each | macro |
-| largest held residue | <= 0.49 V | 0.248 V | 0.246 V | 0.246 V | 0.241 V | 0.247 to 0.275 V | macro |
-| largest held residue after iteration 20 | <= 0.30 V | 0.248 V | 0.246 V | 0.246 V | 0.241 V | 0.247 to 0.275 V | macro |
-| share of the rarest decision | >= 15 % | 25 % | 24.5 % | 25 % | 27 % | 19.5 to 25.5 % | macro |
+| largest held residue | <= 0.49 V | 0.244 V | 0.245 V | 0.244 V | 0.245 V | 0.248 to 0.279 V | macro |
+| largest held residue after iteration 20 | <= 0.30 V | 0.243 V | 0.245 V | 0.244 V | 0.245 V | 0.248 to 0.279 V | macro |
+| share of the rarest decision | >= 15 % | 26.5 % | 23 % | 26 % | 24 % | 18 to 24 % | macro |
+| reseeds in the 200 judged iterations (project row) | 0 | 0 | 0 | 0 | 0 | 0 in each | macro |
+| decisions against their own held residue, outside 20 mV of a threshold (project row) | 0 errors | 0 | 0 | 0 | 0 | 0 in each | macro |
 | power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.15 mW | 1.25 mW | 1.81 mW | 1.41 to 1.64 mW | macro |
-| trim gain estimate against one-step gain | <= 0.1 % | 0.0059 % | | | | | trim |
+| trim gain estimate against one-step gain (code 7) | <= 0.1 % | 0.0021 % | | | | | trim |
 
 The residue stage alone (`signoff/residue_stage.toml`, extracted) gave the
 following figures.
@@ -85,18 +91,30 @@ following figures.
 | DRC, kit's KLayout deck | 0 errors | 0 errors |
 | LVS against circuits/residue_stage.sp | match | match |
 | area | | 63,202 um2 (137.5 x 454.7 um) |
-| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0086 % |
-| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0250 % |
+| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0088 % |
+| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0266 % |
 | stage phase margin from its closed-loop response, worst corner (fast_hot) | >= 60 deg | 60.2 deg |
 | planted layout fault (a trim unit on the wrong bit) | caught | caught by LVS |
 
 The trim bench, run on the extracted stage at code 6 before this revision,
 estimated G = 1.9864 against a one-step gain of 1.9868 (0.019 %) and chose
-code 7, which is committed. The drawn trim step is about 0.006 per code,
-against 0.005 in the plan, and is listed in `signoff/pending`.
+code 7, which is committed. At code 7 the sign-off run estimated 1.9807
+against 1.9806 and kept code 7. The drawn trim step is about 0.006 per
+code, against 0.005 in the plan, and is listed in `signoff/pending`.
+Recovery from a driven conversion at 0.45 V (`make review-runs`, typical,
+`signoff sim` of revision 340a8ce's decks) held at most 0.450 V while
+driven and 0.241 V from 30 iterations after the return to autonomous
+mode.
+
+The whole macro and map_gain also ran at the seven crossings of `make
+crossed` (design notes, sections 1.26 and 3). The macro ran through at
+every crossing with 24 good words, no reseed and no decision error,
+peaks of 0.243 to 0.247 V and rarest decisions of 21.5 to 27 %. The map
+gain read 1.9718 (ff, 1.08 V, 125 C) to 1.9823 (ss, 1.32 V, -40 C), inside
+1.970 to 1.995 at every crossing.
 
 The block benches were also run outside CI at crossed conditions and in
-20-sample mismatch runs (`make -j 3 crossed`, `make offsets`, schematic).
+20-sample mismatch runs (`make crossed`, `make offsets`, schematic).
 The tgate, comparator, coarse ADC, clock phases (after the change of
 design notes section 1.22), start-up and settling met their budgets at
 every crossing, the settling bench from each crossing's own start table
@@ -124,47 +142,57 @@ with 'timestep too small' at fast_hot, so it is not in this revision
 ## 3. Run time
 
 The kit's PSP model takes about 12 us per transistor and Newton iteration
-here, so the cost of a run is its Newton iterations. The decks with the
-logic (macro, trim, recovery) run trap at xtrtol 7 with a 2 ns largest step
-and KLU, and the map-gain, settling and supply-rejection decks find their
-operating point in phi1 at settled levels (design notes, sections 1.16,
-1.17 and 1.25). The following table compares one clock cycle of the whole
-macro at typical with the deck and schematic of the last revision, from
-`rusage` over iterations 1.05 to 5.05 us of two runs side by side, with two
-other simulations on the machine. The plan's bar of half the CPU time per
-cycle is not met.
+here, so the cost of a run is its Newton iterations, which do not depend
+on the machine's load. The decks with the logic (macro, trim, recovery)
+run trap damped by xmu 0.45 at xtrtol 50 with a 5 ns largest step and
+KLU, and supply_rejection runs the same trap at the configured trtol of 20
+with a 2 ns largest step. Each of these decks includes
+`benches/include/step_marks.sp`, a simulator aid that is not part of the
+macro: pulse sources on nodes of their own whose corners are timestep
+breakpoints every 0.25 ns after each clk edge, so that no step spans a
+latch's regeneration (design notes, section 1.26). The map-gain, settling
+and supply-rejection decks find their operating point in phi1 at settled
+levels (design notes, sections 1.16 and 1.25). reltol is 1e-4 in every
+deck.
 
-| decks | accepted points a cycle | Newton iterations a cycle | CPU a cycle |
-|---|---|---|---|
-| last revision (gear, xtrtol 7, 1 ns, schematic) | 503 | 2,453 | 11.6 s |
-| this revision (trap, xtrtol 7, 2 ns, extracted stage) | 360 | 1,844 | 9.5 s |
+The following table compares the slowest whole-macro run of the sign-off
+before and after these settings (the sign-off runs of revisions 86288fe
+and 340a8ce, 244 cycles each, extracted stage).
 
-The following table gives each long bench's CPU time in the sign-off run
-of revision cf6bf15, whose long benches and circuits are this revision's
-(ngspice's own time, one thread each, eight runs sharing the eight cores
-for most of the run).
+| decks | slowest macro run | Newton iterations a cycle |
+|---|---|---|
+| trap, xtrtol 7, 2 ns (revision 86288fe) | 466,780 | 1,913 |
+| damped trap, xtrtol 50, 5 ns, step marks (this revision) | 292,610 (typical) | 1,199 |
+
+The bar of 1,100 iterations a cycle is not met and is listed in
+`signoff/pending`; the seven crossings took 1,135 to 1,253 a cycle. The
+following table gives each long bench's CPU time in the sign-off run of
+revision 340a8ce (`.ci/run` in a fresh clone with an empty HOME; ngspice's
+own time, one thread each, eight runs sharing the eight cores for most of
+the run).
 
 | testbench | clock cycles | CPU time for one run |
 |---|---|---|
-| macro | 244 | 2,203 to 2,461 s (420,000 to 467,000 Newton iterations) |
-| trim | 229 | 2,255 s (450,000) |
-| supply_rejection (two runs) | 42 | 651 to 796 s (118,000 to 129,000) |
-| map_gain | 9 | 93 to 111 s (16,200 to 18,100) |
-| settling | 12 (two 500 ns phases) | 119 to 128 s (19,600 to 21,900) |
+| macro | 244 | 1,606 to 1,839 s (265,630 to 292,610 Newton iterations) |
+| trim | 229 | 1,599 s (286,713) |
+| supply_rejection (two runs) | 42 | 429 to 475 s (72,184 to 79,068) |
+| map_gain | 9 | 90 to 119 s (16,377 to 18,310) |
+| settling | 12 (two 500 ns phases) | 128 to 156 s (19,745 to 22,172) |
 
-The runs that print `rusage` took 31,000 CPU seconds in the sign-off
-(macro 21,560, trim 2,260, supply rejection 6,550, map gain and settling
-650); the stability, start-up and stage_loop runs and the residue stage's
-own settling runs print none. `.ci/run` took 4,904 s (82 minutes) of wall
-time on 8 cores, against the plan's 60 minutes, because ten long runs on
-eight cores take two rounds of about 2,450 s each.
+The runs that print `rusage` took 22,470 CPU seconds (macro 15,810, trim
+1,600, supply rejection 4,130, map gain and settling 720, the residue
+stage's own settling and stage_loop runs 220), against 31,000 in the
+sign-off run of revision cf6bf15. The stability, start-up and
+coarse_adc_transfer runs print none; from their files' times they took
+about 1,200 s more, so the sign-off holds about 23,700 CPU seconds of
+ngspice. No [[fault]] of the macro's configuration exists yet, and the
+residue stage's layout fault took 12 s after its other checks.
 
-The sign-off run of this revision (86288fe) took the same Newton
-iterations (macro 420,059 to 466,780, map gain 16,377 to 18,310,
-supply rejection 117,000 to 130,000 for its two runs), but it shared the
-machine with three to four other simulations, so its ngspice times rose
-to 3,440 to 3,888 s a macro run and `.ci/run` took 7,066 s (118
-minutes), which is no measure of the run's cost.
+`.ci/run` took 3,540 s (59 minutes) of wall time on 8 cores, of which
+3,354 s in the macro's rows: ten long runs on eight cores take two rounds
+of about 1,700 s. One other simulation shared the machine for its first
+8 minutes. A machine of this kind with 2 cores would need at least 11,850
+s (3.3 hours) for the same ngspice time, beyond CI's 2-hour limit.
 
 ## 4. Use
 
