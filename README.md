@@ -37,7 +37,8 @@ deck and signoff's LVS. Its C-only extraction, with the parallel fingers
 of each device merged as one finger times m (design notes, section 1.20),
 replaces its schematic in every deck. The other blocks are schematics with
 estimated wire loads. The figures below were made by one sign-off run,
-`.ci/run` in a fresh clone of revision 340a8ce, which runs `signoff run` on
+`.ci/run` in a fresh clone of revision 340a8ce (a second run, of c2227df,
+gave the same figures), which runs `signoff run` on
 `signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
 mismatch samples, and on `signoff/residue_stage.toml`. signoff labels
 every macro row "on the schematic", but every deck that instantiates the
@@ -167,32 +168,36 @@ and 340a8ce, 244 cycles each, extracted stage).
 The bar of 1,100 iterations a cycle is not met and is listed in
 `signoff/pending`; the seven crossings took 1,135 to 1,253 a cycle. The
 following table gives each long bench's CPU time in the sign-off run of
-revision 340a8ce (`.ci/run` in a fresh clone with an empty HOME; ngspice's
-own time, one thread each, eight runs sharing the eight cores for most of
-the run).
+revision c2227df (`.ci/run` in a fresh clone with an empty HOME, on an
+otherwise idle machine; ngspice's own time, one thread each, eight runs
+sharing the eight cores for most of the run). Its decks and circuits are
+those of revision 340a8ce, and every run took the same Newton iterations
+and gave the same figures.
 
 | testbench | clock cycles | CPU time for one run |
 |---|---|---|
-| macro | 244 | 1,606 to 1,839 s (265,630 to 292,610 Newton iterations) |
-| trim | 229 | 1,599 s (286,713) |
-| supply_rejection (two runs) | 42 | 429 to 475 s (72,184 to 79,068) |
-| map_gain | 9 | 90 to 119 s (16,377 to 18,310) |
-| settling | 12 (two 500 ns phases) | 128 to 156 s (19,745 to 22,172) |
+| macro | 244 | 1,281 to 1,426 s (265,630 to 292,610 Newton iterations) |
+| trim | 229 | 1,327 s (286,713) |
+| supply_rejection (two runs) | 42 | 370 to 406 s (72,184 to 79,068) |
+| map_gain | 9 | 82 to 99 s (16,377 to 18,310) |
+| settling | 12 (two 500 ns phases) | 96 to 113 s (19,745 to 22,172) |
 
-The runs that print `rusage` took 22,470 CPU seconds (macro 15,810, trim
-1,600, supply rejection 4,130, map gain and settling 720, the residue
-stage's own settling and stage_loop runs 220), against 31,000 in the
+The runs that print `rusage` took 17,970 CPU seconds (macro 12,400, trim
+1,330, supply rejection 3,480, map gain and settling 570, the residue
+stage's own settling and stage_loop runs 200), against 31,000 in the
 sign-off run of revision cf6bf15. The stability, start-up and
 coarse_adc_transfer runs print none; from their files' times they took
-about 1,200 s more, so the sign-off holds about 23,700 CPU seconds of
+about 880 s more, so the sign-off holds about 18,900 CPU seconds of
 ngspice. No [[fault]] of the macro's configuration exists yet, and the
-residue stage's layout fault took 12 s after its other checks.
+residue stage's layout fault took 13 s after its other checks.
 
-`.ci/run` took 3,540 s (59 minutes) of wall time on 8 cores, of which
-3,354 s in the macro's rows: ten long runs on eight cores take two rounds
-of about 1,700 s. One other simulation shared the machine for its first
-8 minutes. A machine of this kind with 2 cores would need at least 11,850
-s (3.3 hours) for the same ngspice time, beyond CI's 2-hour limit.
+`.ci/run` took 2,844 s (47 minutes) of wall time on 8 cores, of which
+2,672 s in the macro's rows: ten long runs on eight cores take two rounds
+of about 1,400 s. The run of revision 340a8ce took 3,540 s (59 minutes),
+with the same iterations but 1,606 to 1,839 s a macro run, on a machine
+that one other simulation shared for the first 8 minutes. A machine of
+this kind with 2 cores would need at least about 9,450 s (2.6 hours) for
+the same ngspice time, beyond CI's 2-hour limit.
 
 ## 4. Use
 
