@@ -7,7 +7,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout layout-picture test signoff check macro review-runs crossed crossed-reference offsets clean
+.PHONY: all build layout layout-picture test signoff check macro review-runs crossed crossed-reference \
+        start-tables offsets clean
 
 all: build
 
@@ -137,6 +138,30 @@ $(CROSSED_OUT)/%.txt:
 	    $(if $(filter $(*F),$(CROSSED_STARTED)),$(crossed_$(*D)_start)) \
 	    $(*F) --samples 0 -j 1 --out $(CROSSED_OUT)/$* > $@.part \
 	    || echo "$(*F) $(*D): signoff sim failed" >> $@.part
+	mv $@.part $@
+
+# Settled start levels of the short benches, from 40-cycle runs from zero
+# at the four locked corners and the seven crossings (about 270 s of one
+# core each; make -j 8 start-tables). Rerun after any change of a circuit
+# or of the drawn stage, and commit the table with the includes that
+# ataxic_dither.stimuli writes from it. A failed run stops the target.
+START_OUT        := build/signoff/start
+START_CONDITIONS := typical slow_cold slow_hot fast_hot $(CROSSINGS)
+START_RUNS       := $(foreach condition,$(START_CONDITIONS),$(START_OUT)/$(condition)/start_levels.txt)
+START_INPUTS     := benches/start_levels.sp benches/include/macro_core.sp \
+                    benches/include/trim_pins.sp benches/trim_code.sp \
+                    $(wildcard circuits/*.sp) build/extracted/residue_stage_merged.spice
+
+start-tables: build $(START_RUNS)
+	$(PYTHON) -m ataxic_dither.start_levels write $(START_OUT)
+	$(PYTHON) -m ataxic_dither.stimuli
+
+$(START_RUNS): $(START_OUT)/%/start_levels.txt: $(START_INPUTS)
+	@mkdir -p $(@D)
+	rm -rf $(START_OUT)/$*/start_levels
+	$(SIGNOFF) sim $(crossed_$*) $(crossed_$*_supply) start_levels \
+	    --samples 0 -j 1 --out $(START_OUT)/$*/start_levels > $@.part \
+	    || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
 # Mismatch runs of the blocks with an offset budget: 20 fixed-seed samples

@@ -22,6 +22,7 @@ MACRO_FIRST_EDGE = 34          # rising edge 35, the first after the 2 + 32 edge
 LOGIC_SETTLE = 40e-9           # logic outputs read this long after their edge
 
 MAP_GAIN_LEVELS = (-0.09, -0.03, 0.03, 0.09)
+MAP_GAIN_REPEAT = (0.0, -0.09) # the first level again, after a zero level as at the start
 MAP_GAIN_FIRST_EDGE = 0        # edge of the first conversion's input sample
 
 SUPPLY_LEVELS = (-0.22, -0.17, -0.09, -0.03, 0.03, 0.09, 0.17, 0.22)
@@ -32,11 +33,14 @@ RECOVERY_WINDOW = 30
 CONVERSION = 12
 TRIM_FIRST_SAMPLE_EDGE = 35    # conversions sample the pins in the cycles of edges 35 + 12 k
 TRIM_LEVELS = tuple(round(-0.2325 + 0.031 * k, 4) for k in range(16))
-TRIM_STEP = -0.00485           # gain per trim code, from the cap array's unit sizes
+TRIM_SECOND_LEVELS = (TRIM_LEVELS[5], TRIM_LEVELS[10])   # -+0.0775 V, after the code change
 TRIM_CODE_FILE = "benches/trim_code.sp"
 ONE_STEP_LEVEL = 0.09          # middle-branch levels for the one-step reference
 
 SETTLING_FIRST_EDGE = 1
+SETTLING_SIGNS = (-1, 1, -1, 1, 1, -1, 1, -1, -1, 1, -1, 1, -1)
+SETTLING_STRETCHED = (3, 7)    # phases after the first edge that are stretched
+SETTLING_REPEAT = 11           # the first judged step again, with the same history
 SETTLING_STRETCH = 500e-9      # stretched phi1, long enough to settle fully
 SETTLING_INPUT = 0.1261        # times G, a residue of 0.25 V
 SETTLING_STEP = 0.5            # the residue moves from -0.25 V to +0.25 V and back
@@ -92,10 +96,22 @@ def conversion_pairs(record, first, levels):
 
 
 def map_gain(record):
-    sampled, residue = conversion_pairs(record, MAP_GAIN_FIRST_EDGE, MAP_GAIN_LEVELS)
+    """Slope over the four levels, and the held residue of the repeated
+    first level against the first.
+
+    The start holds the S/H sampling zero, so the repeat follows a
+    conversion of zero, and sel and the pins move on to the second level
+    while its residue is held, as they do after the first. Both conversions
+    of the first level then have the same history, and a start whose levels
+    have not settled shows as drift between them.
+    """
+    levels = MAP_GAIN_LEVELS + MAP_GAIN_REPEAT
+    sampled, residue = conversion_pairs(record, MAP_GAIN_FIRST_EDGE, levels)
     if np.max(np.abs(sampled)) >= 0.125:
         raise MeasureError("a map-gain level left the middle branch")
-    return {"gain": measure.slope(sampled, residue)}
+    count = len(MAP_GAIN_LEVELS)
+    return {"gain": measure.slope(sampled[:count], residue[:count]),
+            "repeat_uv": 1e6 * float(residue[-1] - residue[0])}
 
 
 # ---------------------------------------------------------------- trim
@@ -110,38 +126,59 @@ def committed_trim_code(path=TRIM_CODE_FILE):
 
 
 def trim(record, current_code=None):
-    """Trim estimate from the driven conversions, against the one-step gain."""
+    """Trim estimate from the driven conversions, against the one-step gain,
+    and the code chosen with the step measured in the same run."""
     time = column(record, "time")
     level = logic_level(record)
     edges = all_edges(record)
     after = edges + LOGIC_SETTLE
     firsts = np.nonzero(measure.sample(time, column(record, "dec_first"), after) > level)[0]
-    firsts = firsts[firsts + CONVERSION <= edges.size]
-    if firsts.size != len(TRIM_LEVELS):
-        raise MeasureError(f"{firsts.size} complete conversions, {len(TRIM_LEVELS)} expected")
+    count = len(TRIM_LEVELS)
+    if firsts.size < count + len(TRIM_SECOND_LEVELS):
+        raise MeasureError(f"{firsts.size} conversions, {count + len(TRIM_SECOND_LEVELS)} expected")
+    if firsts[count - 1] + CONVERSION > edges.size:
+        raise MeasureError("the last conversion of the first code is not complete")
+    if firsts[count + len(TRIM_SECOND_LEVELS) - 1] + 2 > edges.size:
+        raise MeasureError("the last conversion of the second code has no held residue")
 
     up = measure.sample(time, column(record, "dec1"), after) > level
     down = measure.sample(time, column(record, "dec0"), after) > level
     decided = up.astype(int) - down.astype(int)
-    conversions, sampled, residue = [], [], []
-    for index, known in zip(firsts, TRIM_LEVELS):
+
+    def one_step(index, known):
         pins = float(measure.sample(time, column(record, "level"), edges[index - 1] + 49e-9)[0])
         if abs(pins - known) > 1e-3:
             raise MeasureError(f"conversion at edge {index} sampled {pins:.4f} V, not {known} V")
+        return pins, held_at(record, "held", edges[[index, index + 1]])
+
+    code = current_code if current_code is not None else committed_trim_code()
+    second = procedure.second_code(code)
+    conversions, sampled, residue, points = [], [], [], []
+    for index, known in zip(firsts[:count], TRIM_LEVELS):
+        pins, (held, first_residue) = one_step(index, known)
         conversions.append(procedure.Conversion(pins, tuple(decided[index:index + CONVERSION])))
-        sampled.append(held_at(record, "held", edges[[index]])[0])
-        residue.append(held_at(record, "held", edges[[index + 1]])[0])
+        sampled.append(held)
+        residue.append(first_residue)
+        if known in TRIM_SECOND_LEVELS:
+            points.append(procedure.OneStep(code, held, first_residue))
+    for index, known in zip(firsts[count:], TRIM_SECOND_LEVELS):
+        _, (held, first_residue) = one_step(index, known)
+        points.append(procedure.OneStep(second, held, first_residue))
 
     sampled, residue = np.array(sampled), np.array(residue)
     middle = np.abs(sampled) < ONE_STEP_LEVEL
-    one_step = measure.slope(sampled[middle], residue[middle])
+    gain = measure.slope(sampled[middle], residue[middle])
     fit = procedure.fit_gain(conversions)
-    code = current_code if current_code is not None else committed_trim_code()
+    step = procedure.gain_step(points)
+    chosen = procedure.choose_code(fit.gain, code, step)
     return {
-        "gain_error_pct": 100 * abs(fit.gain - one_step) / one_step,
-        "code": procedure.choose_code(fit.gain, code, TRIM_STEP),
+        "gain_error_pct": 100 * abs(fit.gain - gain) / gain,
+        "code": chosen,
+        "code_change": chosen - code,
         "estimated_gain": fit.gain,
-        "one_step_gain": one_step,
+        "one_step_gain": gain,
+        "gain_step": step,
+        "predicted_gain": procedure.predicted_gain(fit.gain, chosen, code, step),
     }
 
 
@@ -151,20 +188,25 @@ def settling(record):
     """Residue 40 ns into phi1 against the end of a stretched phi1.
 
     Both phases follow the same previous residue, so only the time differs.
-    The error is taken against the 0.5 V change of the residue.
+    The error is taken against the 0.5 V change of the residue. The first
+    judged step is repeated at the end, and the change of its early sample
+    is printed against the same 0.5 V.
     """
     time = column(record, "time")
     residue = column(record, "residue")
     phase = column(record, "phi1")
     starts = measure.rising_edges(time, phase, 0.5 * np.max(phase))
     first = SETTLING_FIRST_EDGE
-    if starts.size < first + 8:
-        raise MeasureError("the record does not reach the stretched phases")
-    early = measure.sample(time, residue, starts[[first + 1, first + 5]] + SETTLING_TIME)
-    final = measure.sample(time, residue, starts[[first + 3, first + 7]] + SETTLING_FINAL)
+    if starts.size < first + SETTLING_REPEAT + 1:
+        raise MeasureError("the record does not reach the repeated step")
+    early = measure.sample(time, residue, starts[[first + 1, first + 5, first + SETTLING_REPEAT]]
+                           + SETTLING_TIME)
+    stretched = [first + phase for phase in SETTLING_STRETCHED]
+    final = measure.sample(time, residue, starts[stretched] + SETTLING_FINAL)
     if not (final[0] > 0.2 and final[1] < -0.2):
         raise MeasureError("the stretched phases did not reach +-0.25 V")
-    return {"error_pct": measure.settling_error_pct(early, final, SETTLING_STEP),
+    return {"error_pct": measure.settling_error_pct(early[:2], final, SETTLING_STEP),
+            "repeat_pct": 100 * float(early[2] - early[0]) / SETTLING_STEP,
             "final_v": float(final[0])}
 
 

@@ -15,7 +15,8 @@ steady through the phi1 that uses them.
 
 import sys
 
-from ataxic_dither import benches
+from ataxic_dither import benches, start_levels
+from ataxic_dither.start_levels import deck_name
 
 PERIOD = 100e-9
 FIRST_RISE = 50e-9
@@ -139,8 +140,12 @@ def format_pwl(name, nodes, points, expression):
     return "\n".join(lines)
 
 
-def driven_stimuli(bench, first, levels, square):
-    sel_steps, level_steps = conversion_schedule(first, levels)
+def driven_stimuli(bench, first, levels, square, following=None):
+    """following: a level that sel and the pins move to while the last
+    residue is held, as they do after every other conversion; the run
+    stops before its conversion."""
+    scheduled = levels if following is None else levels + (following,)
+    sel_steps, level_steps = conversion_schedule(first, scheduled)
     sel = steps_to_pwl(sel_steps)
     inputs = steps_to_pwl(level_steps)
     stop = stop_time(first, levels)
@@ -171,11 +176,15 @@ def settling_stimuli():
     From SETTLING_FIRST_EDGE on, the residue alternates between -0.25 V and
     +0.25 V. The up-step is measured in the normal phase of edge first + 1
     and settled in the stretched phase of edge first + 3, both preceded by
-    -0.25 V; the down-step likewise at first + 5 and first + 7.
+    -0.25 V; the down-step likewise at first + 5 and first + 7. The up-step
+    is measured again at first + 11 and, like the first, while the input
+    of the next phase steps to -0.1261 V, which reaches the amplifying stage
+    through the open sampling switches (27 uV at slow_cold). The run stops
+    after that sample.
     """
     first = benches.SETTLING_FIRST_EDGE
-    stretched = (first + 3, first + 7)
-    signs = (-1, 1, -1, 1, 1, -1, 1, -1)
+    stretched = [first + phase for phase in benches.SETTLING_STRETCHED]
+    signs = benches.SETTLING_SIGNS
     rises, falls = [], []
     time = FIRST_RISE
     for n in range(first + len(signs)):
@@ -183,7 +192,7 @@ def settling_stimuli():
         high = benches.SETTLING_STRETCH if n in stretched else PERIOD / 2
         falls.append(time + high)
         time += high + PERIOD / 2
-    stop = falls[-1] + 40e-9
+    stop = falls[first + benches.SETTLING_REPEAT] + 40e-9
 
     # phi1 with mid selected at the operating point, ended at once
     clock = [(0.0, 1), (0.0, 0)]
@@ -221,129 +230,19 @@ def settling_stimuli():
 
 
 # ---------------------------------------------------------------- settled start
-# Levels 2 ns before the end of the phi1 of rising edge 39 in runs of the
-# map-gain bench from zero node voltages, with the pins at zero until then.
-# The settling bench takes the same levels. A deck starts from the table of
-# its nearest corner, which its control block selects through start_corner.
-#
 # The decks find their operating point in phi1, where both comparators'
 # latches are reset and only the SR latches keep a state. Started in phi2,
 # each evaluating latch and its floating input nodes had no single
 # solution, and where gmin stepping failed the transient fallback dropped
-# every held level.
+# every held level. The levels themselves are read from runs of the
+# circuits (ataxic_dither/start_levels.py, make start-tables). A deck
+# starts from the table of its nearest locked corner, which its control
+# block selects through start_corner; a crossing of make crossed names its
+# own table by its index.
 
-START_CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
-
-# Crossed conditions of ``make crossed``, read the same way from runs at
-# each crossing. Their levels lie far from every locked corner's (an ff
-# start at 1.08 V took slow_hot's table and read a settling error of
-# 0.057 % from levels that had not settled). Their tables follow the
-# locked ones, and the Makefile selects each by its index.
-CROSSED_STARTS = ("fast_hot_1v08", "fast_hot_cold", "slow_cold_1v32", "typical_passives_wcs",
-                  "typical_passives_bcs", "slow_cold_passives_bcs", "fast_hot_passives_wcs")
-
-START_LEVELS = {
-    "typical": {
-        "supply":       1.20,
-        "bias":         {"vbp": 0.63175, "vbp2": 0.61543, "vbn1": 0.39477, "vbn2": 0.38326,
-                         "vbnc": 0.59144, "vbn_cmp": 0.42608, "vcmi": 0.21115, "iref": 0.38630},
-        "sample_hold":  {"x1": 0.38229, "ctrl1": 0.39381, "ctrl2": 0.61748, "tail": 0.71648,
-                         "z": 0.61712},
-        "residue":      {"x1": 0.38194, "ctrl1": 0.39385, "ctrl2": 0.61813, "tail": 0.70795,
-                         "z": 0.61771, "out": 0.59981, "summing": 0.20246},
-    },
-    "slow_cold": {
-        "supply":       1.08,
-        "bias":         {"vbp": 0.46498, "vbp2": 0.45848, "vbn1": 0.46957, "vbn2": 0.45654,
-                         "vbnc": 0.66520, "vbn_cmp": 0.48148, "vcmi": 0.21505, "iref": 0.44124},
-        "sample_hold":  {"x1": 0.45507, "ctrl1": 0.46810, "ctrl2": 0.45746, "tail": 0.77672,
-                         "z": 0.46107},
-        "residue":      {"x1": 0.45467, "ctrl1": 0.46815, "ctrl2": 0.45816, "tail": 0.77274,
-                         "z": 0.46175, "out": 0.59836, "summing": 0.21098},
-    },
-    "slow_hot": {
-        "supply":       1.08,
-        "bias":         {"vbp": 0.49679, "vbp2": 0.47897, "vbn1": 0.39704, "vbn2": 0.38319,
-                         "vbnc": 0.60566, "vbn_cmp": 0.44638, "vcmi": 0.22434, "iref": 0.40655},
-        "sample_hold":  {"x1": 0.38138, "ctrl1": 0.39530, "ctrl2": 0.47751, "tail": 0.72916,
-                         "z": 0.48171},
-        "residue":      {"x1": 0.38082, "ctrl1": 0.39537, "ctrl2": 0.47841, "tail": 0.72539,
-                         "z": 0.48255, "out": 0.59845, "summing": 0.22048},
-    },
-    "fast_hot": {
-        "supply":       1.32,
-        "bias":         {"vbp": 0.82792, "vbp2": 0.79925, "vbn1": 0.30632, "vbn2": 0.29478,
-                         "vbnc": 0.49830, "vbn_cmp": 0.36520, "vcmi": 0.20367, "iref": 0.32406},
-        "sample_hold":  {"x1": 0.29401, "ctrl1": 0.30593, "ctrl2": 0.80649, "tail": 0.61975,
-                         "z": 0.80049},
-        "residue":      {"x1": 0.29370, "ctrl1": 0.30596, "ctrl2": 0.80713, "tail": 0.60380,
-                         "z": 0.80096, "out": 0.60176, "summing": 0.18740},
-    },
-    # crossed conditions (CROSSED_STARTS)
-    "fast_hot_1v08": {
-        "supply":       1.08,
-        "bias":         {"vbp": 0.59425, "vbp2": 0.56921, "vbn1": 0.30260, "vbn2": 0.29035,
-                         "vbnc": 0.48380, "vbn_cmp": 0.35889, "vcmi": 0.19375, "iref": 0.32406},
-        "sample_hold":  {"x1": 0.28940, "ctrl1": 0.30179, "ctrl2": 0.56940, "tail": 0.60420,
-                         "z": 0.57065},
-        "residue":      {"x1": 0.28892, "ctrl1": 0.30186, "ctrl2": 0.57023, "tail": 0.59652,
-                         "z": 0.57134, "out": 0.59823, "summing": 0.18590},
-    },
-    "fast_hot_cold": {
-        "supply":       1.32,
-        "bias":         {"vbp": 0.78865, "vbp2": 0.77172, "vbn1": 0.37826, "vbn2": 0.36849,
-                         "vbnc": 0.56688, "vbn_cmp": 0.40014, "vcmi": 0.20208, "iref": 0.36032},
-        "sample_hold":  {"x1": 0.36770, "ctrl1": 0.37762, "ctrl2": 0.77703, "tail": 0.68066,
-                         "z": 0.77317},
-        "residue":      {"x1": 0.36742, "ctrl1": 0.37764, "ctrl2": 0.77766, "tail": 0.66580,
-                         "z": 0.77367, "out": 0.59957, "summing": 0.18693},
-    },
-    "slow_cold_1v32": {
-        "supply":       1.32,
-        "bias":         {"vbp": 0.69765, "vbp2": 0.68755, "vbn1": 0.47359, "vbn2": 0.46121,
-                         "vbnc": 0.68807, "vbn_cmp": 0.48785, "vcmi": 0.23214, "iref": 0.44124},
-        "sample_hold":  {"x1": 0.46040, "ctrl1": 0.47274, "ctrl2": 0.69087, "tail": 0.80053,
-                         "z": 0.68903},
-        "residue":      {"x1": 0.46018, "ctrl1": 0.47276, "ctrl2": 0.69129, "tail": 0.79110,
-                         "z": 0.68941, "out": 0.60042, "summing": 0.22254},
-    },
-    "typical_passives_wcs": {
-        "supply":       1.20,
-        "bias":         {"vbp": 0.63174, "vbp2": 0.61358, "vbn1": 0.39357, "vbn2": 0.38326,
-                         "vbnc": 0.61175, "vbn_cmp": 0.42609, "vcmi": 0.23194, "iref": 0.38630},
-        "sample_hold":  {"x1": 0.38219, "ctrl1": 0.39252, "ctrl2": 0.61578, "tail": 0.73687,
-                         "z": 0.61547},
-        "residue":      {"x1": 0.38184, "ctrl1": 0.39255, "ctrl2": 0.61642, "tail": 0.72891,
-                         "z": 0.61605, "out": 0.60017, "summing": 0.22383},
-    },
-    "typical_passives_bcs": {
-        "supply":       1.20,
-        "bias":         {"vbp": 0.63175, "vbp2": 0.61740, "vbn1": 0.39616, "vbn2": 0.38326,
-                         "vbnc": 0.57107, "vbn_cmp": 0.42608, "vcmi": 0.19031, "iref": 0.38630},
-        "sample_hold":  {"x1": 0.38239, "ctrl1": 0.39528, "ctrl2": 0.61931, "tail": 0.69606,
-                         "z": 0.61889},
-        "residue":      {"x1": 0.38204, "ctrl1": 0.39532, "ctrl2": 0.61996, "tail": 0.68688,
-                         "z": 0.61947, "out": 0.59938, "summing": 0.18094},
-    },
-    "slow_cold_passives_bcs": {
-        "supply":       1.08,
-        "bias":         {"vbp": 0.46499, "vbp2": 0.46161, "vbn1": 0.47153, "vbn2": 0.45653,
-                         "vbnc": 0.62823, "vbn_cmp": 0.48147, "vcmi": 0.17650, "iref": 0.44124},
-        "sample_hold":  {"x1": 0.45536, "ctrl1": 0.47034, "ctrl2": 0.46011, "tail": 0.73912,
-                         "z": 0.46365},
-        "residue":      {"x1": 0.45494, "ctrl1": 0.47040, "ctrl2": 0.46085, "tail": 0.73444,
-                         "z": 0.46437, "out": 0.59773, "summing": 0.17170},
-    },
-    "fast_hot_passives_wcs": {
-        "supply":       1.32,
-        "bias":         {"vbp": 0.82790, "vbp2": 0.79440, "vbn1": 0.30259, "vbn2": 0.29479,
-                         "vbnc": 0.54252, "vbn_cmp": 0.36521, "vcmi": 0.24823, "iref": 0.32406},
-        "sample_hold":  {"x1": 0.29385, "ctrl1": 0.30202, "ctrl2": 0.80149, "tail": 0.66349,
-                         "z": 0.79600},
-        "residue":      {"x1": 0.29345, "ctrl1": 0.30205, "ctrl2": 0.80223, "tail": 0.64961,
-                         "z": 0.79660, "out": 0.60270, "summing": 0.23412},
-    },
-}
+START_CORNERS = start_levels.CORNERS
+CROSSED_STARTS = start_levels.CROSSINGS
+START_LEVELS = start_levels.load_table()
 
 
 def ota_start(levels, bias, path):
@@ -386,20 +285,6 @@ def start_nodes(levels, top):
     return nodes
 
 
-# The residue stage is drawn, and its flat extraction replaces the
-# schematic in every deck, so its inner nets are named x1_n for x1/n.
-DRAWN = ("xres",)
-
-
-def deck_name(node):
-    """A schematic node path as the deck names it after extraction."""
-    fields = node.split(".")
-    for index, instance in enumerate(fields[:-1]):
-        if instance in DRAWN:
-            return ".".join(fields[:index + 1] + ["_".join(fields[index + 1:])])
-    return node
-
-
 def settled_start(bench, top):
     """.ic lines of the settled phi1 state for each corner.
 
@@ -428,12 +313,23 @@ def settled_start(bench, top):
 
 
 def trim_stimuli():
-    """Pins of the trim bench: one level for each 12-iteration conversion."""
-    steps = [(0.0, benches.TRIM_LEVELS[0])]
-    for k, value in enumerate(benches.TRIM_LEVELS[1:], start=1):
+    """Pins of the trim bench: one level for each 12-iteration conversion,
+    then the second code's levels, and the instant at which the trim pins
+    change to the second code."""
+    levels = benches.TRIM_LEVELS + benches.TRIM_SECOND_LEVELS
+    steps = [(0.0, levels[0])]
+    for k, value in enumerate(levels[1:], start=1):
         sample_edge = benches.TRIM_FIRST_SAMPLE_EDGE + benches.CONVERSION * k
         steps.append((change(sample_edge - benches.CONVERSION // 2), value))
-    stop = rise(benches.TRIM_FIRST_SAMPLE_EDGE + benches.CONVERSION * len(benches.TRIM_LEVELS) + 1)
+
+    # The pins change in the phi2 after the last judged decision of the
+    # last first-code conversion, so the residue stage samples the next
+    # conversion's input on the second code.
+    second = benches.TRIM_FIRST_SAMPLE_EDGE + benches.CONVERSION * len(benches.TRIM_LEVELS)
+    switch = change(second - 1)
+
+    # The last conversion runs only until its first residue is held.
+    stop = rise(second + benches.CONVERSION * (len(benches.TRIM_SECOND_LEVELS) - 1) + 2)
     inputs = steps_to_pwl(steps)
     parts = [
         "* " + "-" * 76,
@@ -443,6 +339,7 @@ def trim_stimuli():
         "",
         "* Generated by python3 -m ataxic_dither.stimuli; do not edit.",
         f".param release = {RELEASE * 1e9:.4f}n",
+        f".param trim_switch = {(switch + RELEASE) * 1e9:.4f}n",
         f".csparam stop_time = {(stop + 60e-9 + RELEASE) * 1e9:.4f}n",
         "",
         format_pwl("vinp", "inp_source 0", [(t + RELEASE if t else 0.0, v) for t, v in inputs],
@@ -458,7 +355,9 @@ OUTPUTS = {
     "benches/include/trim_stimuli.sp": trim_stimuli,
     "benches/include/settling_stimuli.sp": settling_stimuli,
     "benches/include/map_gain_stimuli.sp":
-        lambda: driven_stimuli("map_gain", benches.MAP_GAIN_FIRST_EDGE, benches.MAP_GAIN_LEVELS, False),
+        lambda: driven_stimuli("map_gain", benches.MAP_GAIN_FIRST_EDGE,
+                               benches.MAP_GAIN_LEVELS + benches.MAP_GAIN_REPEAT, False,
+                               benches.MAP_GAIN_LEVELS[1]),
     "benches/include/supply_rejection_stimuli.sp":
         lambda: driven_stimuli("supply_rejection", benches.SUPPLY_FIRST_EDGE, benches.SUPPLY_LEVELS, True),
     "benches/include/macro_start.sp": lambda: settled_start("macro", "xdut."),

@@ -20,7 +20,15 @@ over G, and the effective reference is reported as Vref = R / (G - 1).
 The trim code is then the one whose predicted gain, from the measured gain,
 the current code and the gain step per code, lies nearest the target. The
 step is negative because more trim capacitance lowers G. A tie goes to the
-lower gain.
+lower gain. The step is taken from the drawn stage: the one-step slope
+(held residue against held input, middle-branch levels) at the current code
+and at a second code in the same run, over the same levels.
+
+The target is not the window's centre 1.9825. The map gain moves one way
+over the corners and crossings, from +0.0015 (ss, 1.32 V, -40 C) to
+-0.0090 (ff, 1.08 V, 125 C) against typical at the same code, so the
+target at typical puts the centre of that spread on 1.9825 (design notes,
+section 1.27).
 
 Input file format. Plain text, one conversion per line: the input level in
 volts (differential), then its decisions in order, each -1, 0 or +1,
@@ -36,7 +44,9 @@ Command line:
     python3 -m ataxic_dither.trim FILE... --step -0.0045 --code 8
 
 prints the fitted gain, reference and offset and the chosen code as
-"name = value" lines.
+"name = value" lines. In place of --step, --one-step FILE takes the step
+from one-step points at two codes, one per line: code, held input and
+first held residue in volts.
 """
 
 from __future__ import annotations
@@ -52,7 +62,7 @@ import numpy as np
 
 # ---------------------------------------------------------------- constants
 
-TARGET_GAIN    = 1.9825
+TARGET_GAIN    = 1.98625   # 1.9825 + (0.0090 - 0.0015) / 2
 CONVERSIONS    = 16
 ITERATIONS     = 12
 INPUT_RANGE    = 0.25      # V differential
@@ -79,6 +89,13 @@ class Fit:
     offset: float
     rms_error: float
     conversions: int
+
+
+@dataclass(frozen=True)
+class OneStep:
+    code: int
+    sampled: float
+    residue: float
 
 
 class TrimError(ValueError):
@@ -209,6 +226,53 @@ def fit_gain(conversions: Sequence[Conversion]) -> Fit:
     )
 
 
+# ---------------------------------------------------------------- gain step
+
+
+def second_code(code: int, codes: int = TRIM_CODES) -> int:
+    """The code whose one-step slope gives the step: one up, or one down at the top."""
+    if not 0 <= code < codes:
+        raise TrimError(f"code {code} is outside 0 to {codes - 1}")
+    return code + 1 if code < codes - 1 else code - 1
+
+
+def gain_step(points: Sequence[OneStep]) -> float:
+    """Gain change per code from one-step slopes at exactly two codes."""
+    codes = sorted({point.code for point in points})
+    if len(codes) != 2:
+        raise TrimError(f"one-step points at {len(codes)} codes, two are needed")
+    slopes = {}
+    for code in codes:
+        sampled = np.array([point.sampled for point in points if point.code == code])
+        residue = np.array([point.residue for point in points if point.code == code])
+        if sampled.size < 2 or np.ptp(sampled) < 0.01:
+            raise TrimError(f"code {code} needs two one-step levels at least 10 mV apart")
+        if not (np.all(np.isfinite(sampled)) and np.all(np.isfinite(residue))):
+            raise TrimError(f"code {code} has a one-step point that is not finite")
+        slopes[code] = float(np.polyfit(sampled, residue, 1)[0])
+    step = (slopes[codes[1]] - slopes[codes[0]]) / (codes[1] - codes[0])
+    if not step < 0.0:
+        raise TrimError(f"gain step per code {step:.6f} is not negative")
+    return step
+
+
+def parse_one_step(lines: Iterable[str], source: str = "<input>") -> list[OneStep]:
+    points = []
+    for number, line in enumerate(lines, start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            point = OneStep(int(fields[0]), float(fields[1]), float(fields[2]))
+        except ValueError:
+            raise TrimError(f"{source}:{number}: a code, a held input and a residue are needed") from None
+        points.append(point)
+    return points
+
+
 # ---------------------------------------------------------------- trim code
 
 
@@ -247,7 +311,9 @@ def main(argv: Sequence[str] | None = None) -> int:
         description="Fit the map gain to driven conversions and choose the trim code.",
     )
     parser.add_argument("files", nargs="+", help="conversion files (levels and decisions)")
-    parser.add_argument("--step", type=float, required=True, help="gain change per trim code (negative)")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--step", type=float, help="gain change per trim code (negative)")
+    source.add_argument("--one-step", help="one-step points at two codes (code, input, residue)")
     parser.add_argument("--code", type=int, required=True, help="trim code used for the conversions")
     parser.add_argument("--target", type=float, default=TARGET_GAIN, help="target gain")
     parser.add_argument("--codes", type=int, default=TRIM_CODES, help="number of trim codes")
@@ -255,7 +321,14 @@ def main(argv: Sequence[str] | None = None) -> int:
 
     try:
         fit = fit_gain(read_conversions(arguments.files))
-        code = choose_code(fit.gain, arguments.code, arguments.step, arguments.target, arguments.codes)
+        step = arguments.step
+        if arguments.one_step is not None:
+            try:
+                text = Path(arguments.one_step).read_text()
+            except OSError as error:
+                raise TrimError(f"{arguments.one_step}: {error.strerror or error}") from None
+            step = gain_step(parse_one_step(text.splitlines(), arguments.one_step))
+        code = choose_code(fit.gain, arguments.code, step, arguments.target, arguments.codes)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -265,8 +338,9 @@ def main(argv: Sequence[str] | None = None) -> int:
     print(f"reference_v = {fit.reference:.6f}")
     print(f"offset_mv = {fit.offset * 1e3:.4f}")
     print(f"rms_error_mv = {fit.rms_error * 1e3:.4f}")
+    print(f"step = {step:.6f}")
     print(f"code = {code}")
-    print(f"predicted_gain = {predicted_gain(fit.gain, code, arguments.code, arguments.step):.6f}")
+    print(f"predicted_gain = {predicted_gain(fit.gain, code, arguments.code, step):.6f}")
     return 0
 
 

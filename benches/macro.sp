@@ -9,6 +9,7 @@ whole macro from reset, 200 iterations in autonomous mode
 * are judged start at rising edge 35. ataxic_dither.benches reads the record.
 
 .include include/macro_core.sp
+.include include/trim_pins.sp
 .include include/macro_logic.sp
 .include include/step_marks.sp
 

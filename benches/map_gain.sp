@@ -5,12 +5,15 @@ map gain, one-step slope in the middle branch at the committed trim code
 * ----------------------------------------------------------------------------
 
 * Four two-iteration conversions in driven mode, from a start at the
-* settled levels. sel samples each level in the cycle of edges 0, 2, 4 and
-* 6, and the S/H holds the input and then the first residue. The
-* gain is the slope of held residue against held input, both read at the
-* S/H output, so the S/H's own gain is included.
+* settled levels, then a zero level and the first level again. sel samples
+* each level in the cycle of edges 0, 2, 4, 6, 8 and 10, and the S/H holds
+* the input and then the first residue. The gain is the slope of held
+* residue against held input over the first four, both read at the S/H
+* output, so the S/H's own gain is included. The repeat's held residue
+* against the first shows whether the start had settled.
 
 .include include/macro_core.sp
+.include include/trim_pins.sp
 .include include/map_gain_stimuli.sp
 .include include/macro_start.sp
 

@@ -11,6 +11,7 @@ recovery from a driven input near the repelling point
 * the 30 iterations after that.
 
 .include include/macro_core.sp
+.include include/trim_pins.sp
 .include include/macro_logic.sp
 .include include/step_marks.sp
 

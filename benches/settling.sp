@@ -10,7 +10,8 @@ settling of the residue stage after a 0.5 V differential step
 * between -0.25 V and +0.25 V, a 0.5 V differential step from one iteration
 * to the next (the outputs are shorted between amplify phases). Each step is
 * read 40 ns into a normal phi1 and at the end of a 500 ns phi1 that follows
-* the same residue.
+* the same residue. The first judged step is repeated last, so that a start
+* that had not settled shows as a change between the two.
 
 .include ../circuits/sample_hold.sp
 .include ../circuits/residue_stage.sp

@@ -14,6 +14,7 @@ supply rejection, held residue with a 37 MHz square on avdd
 * under the square, and the first residue at fast_hot moved by 0.28 mV.
 
 .include include/macro_core.sp
+.include include/trim_pins.sp
 .include include/supply_rejection_stimuli.sp
 .include include/macro_start.sp
 .include include/step_marks.sp

@@ -9,9 +9,13 @@ trim estimate from sixteen 12-iteration driven conversions
 * streams 12 decisions with dec_first on the first. The trim procedure
 * estimates G from the levels and decisions alone, and the one-step gain of
 * the same run (held input against first held residue, middle-branch
-* levels) is the reference it is judged against.
+* levels) is the reference it is judged against. The trim pins then move
+* to the second code for two more conversions at -+0.0775 V, whose first
+* residues give the gain step per code against the same two levels at the
+* committed code. The run ends once the last first residue is held.
 
 .include include/macro_core.sp
+.include include/trim_switch_pins.sp
 .include include/macro_logic.sp
 .include include/step_marks.sp
 .include include/trim_stimuli.sp

@@ -4,4 +4,4 @@
 * ----------------------------------------------------------------------------
 
 * Chosen by the trim bench at typical and held at every corner.
-.param trim_code = 7
+.param trim_code = 6

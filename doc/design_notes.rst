@@ -424,8 +424,10 @@ csp to sumn. Routing the trim and bottom-plate nets clear of the summing
 nodes behind a vss shield, with mirrored routes for the two sides, is the
 fix.
 
-That fix was drawn on the redesigned core (e460c4c on the branch route,
-not in this revision). The summing nodes leave the array on metal5 trunks over a
+That fix was drawn once, in layout/residue_stage.tcl on the redesigned
+core of revision acc00ea (section 1.21). That drawing was never merged,
+and no revision of main holds it, so it is given here in enough detail to
+be drawn again. The summing nodes leave the array on metal5 trunks over a
 2.4 um metal4 vss strip, beyond the outermost plate, with the Cs, Cf and
 trim trunks outside them and no trunk under a plate. Each side keeps its
 trim units in its own half of the trim rows, the negative side drawn as
@@ -433,7 +435,7 @@ the mirror image of the positive one, and both sides' trunks and rails
 are mirrored about the centre line. The following table compares the two
 drawings (extracted, typical unless named; ``signoff sim``, and ``signoff
 run`` of signoff/residue_stage.toml, which passed DRC, LVS, the layout
-fault and its rows on e460c4c).
+fault and its rows on the mirrored drawing).
 
 ==================================  ==================  ==================
 figure                              first drawing       mirrored drawing
@@ -794,6 +796,125 @@ zero at every corner and in the five samples. The logic's reset hold keeps
 sel high into the first two judged iterations, so a reseed is counted
 only where sel rises inside the window.
 
+1.27 Trim target and the drawn trim step
+----------------------------------------
+
+The map gain at code 7 moved one way over the corners and crossings
+(extracted stage; the sign-off run of revision 340a8ce and ``make
+crossed``). Against typical's 1.98079 it read +0.0011 at slow_cold,
+-0.0011 at slow_hot and -0.0055 at fast_hot, and at the crossings from
++0.0015 (ss, 1.32 V, -40 C) to -0.0090 (ff, 1.08 V, 125 C), where A0
+falls to 62.6 dB (section 1.21). A code aimed at 1.9825 at typical can
+then leave the window at that crossing once half a step and the trim
+estimate's error are added. The trim target is therefore the typical gain
+that puts the centre of the spread on the window's centre, 1.9825 +
+(0.0090 - 0.0015) / 2 = 1.98625 (TARGET_GAIN in ataxic_dither/trim.py).
+With half the largest measured step (0.0038) and the estimate's error
+(0.1 %, 0.002), typical then lies within 1.98625 +- 0.0058, which gives
+at least 1.9715 at ff, 1.08 V, 125 C and at most 1.9936 at ss, 1.32 V,
+-40 C.
+
+The procedure took the step from the cap array's unit sizes (0.00485),
+while the drawn stage's step is larger (section 1.20), so the trim run now
+measures it. After its 16 conversions the trim pins move to the next code
+(20 ns into the phi2 after the phi1 that makes the last judged residue,
+so the residue stage samples the next input on the new code), and two
+more conversions run at -0.0775 and +0.0775 V, the second only until its
+first residue is held. The step is the change of the one-step slope over
+those two levels from the committed code's conversions at the same levels
+to the next code's. That adds 13 cycles to the trim run, whose Newton
+iterations at typical rose from 286,713 to 303,079, so the trim run is now
+about 4 % longer than the slowest whole-macro run of the sign-off.
+
+At code 7 the trim run (``signoff sim`` trim, typical, extracted)
+estimated G = 1.9807 against a one-step gain of 1.9806 (0.0021 %),
+measured a step of -0.00757 between codes 7 and 8, and chose code 6
+(predicted 1.9883). Code 6 is committed. At code 6 the trim run
+estimated 1.9861 against a one-step gain of 1.9866 (0.026 %), measured
+-0.00596 between codes 6 and 7, and chose code 6 again. The drawn step is
+thus 0.0060 and 0.0076 per code on either side of code 7, where all four
+trim bits change, against the plan's 0.005 (``signoff/pending``). The following table gives the map gain and
+the repeat figure of section 1.28 at code 6 (``signoff sim`` map_gain and
+``make crossed``, extracted stage, from the tables of ``make
+start-tables`` at code 6).
+
+======================  =========  ==========
+condition               map gain   repeat
+======================  =========  ==========
+typical                 1.98678    -3.9 uV
+slow_cold               1.98776    +1.5 uV
+slow_hot                1.98548    -1.8 uV
+fast_hot                1.98149    -4.4 uV
+ff, 1.08 V, 125 C       1.97795    -0.3 uV
+ff, 1.32 V, -40 C       1.98651    -6.0 uV
+ss, 1.32 V, -40 C       1.98816    -5.3 uV
+tt, wcs passives        1.9875     -3.8 uV
+tt, bcs passives        1.9858     -2.8 uV
+ss, bcs passives        1.9862     +0.3 uV
+ff, wcs passives        1.9842     -3.0 uV
+======================  =========  ==========
+
+Every condition reads inside 1.970 to 1.995, the lowest with 0.0080 to
+spare and the highest with 0.0068. Against typical at code 6 the spread
+runs from +0.0014 to -0.0088, so its centre lies 0.0006 above 1.9825. The
+settling error at code 6 reads 0.0091 % at slow_cold and 0.0237 % at
+slow_hot, and 0.0058 to 0.0224 % (ff, 1.08 V, 125 C) at the crossings,
+with repeat figures of 0.00009 to 0.00047 %.
+
+1.28 Start tables read from the circuits, and repeated conversions
+------------------------------------------------------------------
+
+The short benches start from node levels that had been typed into the
+stimulus generator from earlier runs, so every circuit change could leave
+them stale with nothing to show it. From a stale table the figure is
+simply wrong: map_gain at fast_hot read 1.9096 from typical's table
+(``--at start_table=0``) against 1.9753 from its own. The tables are now
+read from the committed circuits by ``make start-tables``, which runs
+benches/start_levels.sp (the map-gain circuit from zero node voltages, sel
+high and the pins at vcm) for 40 cycles at the four corners and the seven
+crossings, and ataxic_dither/start_levels.py writes the levels 2 ns before
+the end of the phi1 of edge 39 into the generated
+ataxic_dither/start_levels.toml, from which ataxic_dither.stimuli writes
+the .ic includes. At code 7 the new tables moved no level by more than
+20 uV from the typed ones. The 11 runs take about 270 s of one core each.
+
+map_gain now repeats its first level, and settling its first judged step,
+at the end of the run, and each prints the difference of the repeat from
+the first (held residue in uV, and the early residue as a share of the
+0.5 V step), with rows of the project's own at 20 uV and 0.002 % at the
+corners where its own row is judged. Both repeats must have the first
+conversion's history, which took two attempts each.
+
+- map_gain with the repeat straight after the fourth level read 12.9 uV
+  at slow_cold, because the S/H then held the 0.178 V residue of the 0.09
+  V level before sampling, where the first conversion follows the start's
+  zero. A zero-level conversion now comes before the repeat, as the start
+  holds the S/H sampling zero.
+- With that, the repeat read -3.5, 1.4, -3.9 and -2.5 uV at typical,
+  slow_cold, slow_hot and fast_hot. Its residue was still held with the
+  pins standing still, where the first residue is held while sel and the
+  pins move on to the second level, so they now move to the second level
+  again while the repeat's residue is held, and the run stops before that
+  conversion. With the regenerated tables as well, the figures moved by
+  at most 2.8 uV.
+- settling's repeat read -0.0022 % at slow_hot and -0.0054 % at slow_cold
+  (limit 0.002 %). The stretched phases read 27 uV low at slow_cold as
+  well, and so did every phase during which the next phase's input stayed
+  put. The input source steps 10 ns into the phi1 before the phase that
+  samples it, and the step reaches the amplifying stage through the open
+  sampling switches. The repeat is now followed by one more input step, as
+  the first judged step is, and comes four phases after the last stretched
+  one.
+
+At code 7 the repeats then read -2.7, 2.1, -1.1 and -3.3 uV at typical,
+slow_cold, slow_hot and fast_hot, and 0.00025 % and 0.00006 % at
+slow_cold and slow_hot, against -15,130 uV from typical's table at
+fast_hot (``signoff sim``, extracted stage). The settling error at
+slow_cold moved from 0.0088 to 0.0087 % with the regenerated table. The
+extra cycles raise map_gain's Newton iterations from 16,400 to 18,300 a
+run to 24,000 to 26,800 and settling's from 19,700 and 22,200 to 27,700
+and 31,100.
+
 2. Block offsets
 ================
 
@@ -857,10 +978,12 @@ stage-2 loads            0.024           0.35 mV       0.02 mV
 The stage-1 loads give 70 % of the variance of the 1.78 mV total. A
 larger pair would raise the noise gain as much as it lowers its own
 spread, and a larger Ch would load the residue stage. On top of the
-redesigned core (branch shoff), the S/H then got a core of its own: the
-fixed half of each stage-1 load as two 40/2 um devices in series, the
-steered half one 25/3 um device, and 110 fF stage-1 CMFB caps. ota_core and the residue
-stage are unchanged. In 20 samples at typical (``signoff sim``
+redesigned core of revision acc00ea, the S/H then got a core of its own,
+which no revision of main holds either. It is a copy of that revision's
+ota_core for ota_sample_hold alone, with the fixed half of each stage-1
+load as two 40/2 um devices in series, the steered half one 25/3 um
+device, and 110 fF stage-1 CMFB caps in its ota_cmfb_low. ota_core and the
+residue stage are unchanged. In 20 samples at typical (``signoff sim``
 sample_hold_offset, seed 1, schematic) the S/H read 4.71 mV worst of mean
 +- 3 sigma (mean 0.19 mV, sigma 1.51 mV), within the 5 mV budget, with an
 S/H phase margin of 68.3 to 75.3 deg over the four corners, a start-up

@@ -14,10 +14,10 @@ time, chaotic figures, offsets, crossed corners, extraction and the planted
 faults (DR-16 to DR-23). A fourth reading, of the revision with the drawn
 residue stage and of the plan for the mixed-signal decks, added cases on
 the stops of those decks, their cost, a looser reltol, the map gain at a
-crossing and decisions that a reseed hides (DR-24 to DR-27 and DR-30 to
-DR-32; DR-28, DR-29, DR-33 and DR-34 of the same reading are not yet
-recorded here). Each case below held for the plan as it then stood, and
-the architecture now carries its fix.
+crossing, decisions that a reseed hides, stale start levels, notes that
+cite work no clone holds and the trim target (DR-24 to DR-34). Each case
+below held for the plan as it then stood, and the architecture now
+carries its fix.
 
 2. Findings
 ===========
@@ -283,6 +283,28 @@ otherwise.
        crossing's own start table, and a crossing outside the window is
        listed in ``signoff/pending``. The trim target and step follow DR-33.
      - The crossed map_gain runs (design notes, section 3)
+   * - DR-28
+     - map_gain started from node levels typed in from earlier runs and
+       judged its first conversion. At fast_hot it read 1.9753 from its own
+       table, 1.9096 from typical's and 1.7667 from slow_hot's, and no check
+       failed when a circuit change left the tables stale.
+     - medium
+     - ``make start-tables`` reads the tables again from 40-cycle runs of
+       the committed circuits at the four corners and the seven crossings
+       (ataxic_dither/start_levels.py, which writes the generated
+       ataxic_dither/start_levels.toml), and map_gain and settling repeat
+       their first conversion or step (DR-34).
+     - The rows map_gain_repeat and settling_repeat (design notes,
+       section 1.28)
+   * - DR-29
+     - The design notes and ``signoff/pending`` cited a commit on a branch
+       'route' and a branch 'shoff' for the mirrored drawing and an S/H
+       core of its own, with figures that no clone of main could
+       reproduce.
+     - low
+     - Both are described in the design notes in enough detail to be done
+       again, and no file cites a commit or branch that main does not hold.
+     - The design notes, sections 1.20 and 2
    * - DR-30
      - The 60-minute bar did not follow from the cycle budget: at 1,250
        Newton iterations a cycle two rounds of nine macro runs on eight
@@ -316,4 +338,29 @@ otherwise.
        against its own held residue more than 20 mV from both thresholds).
      - The rows reseeds and decision_errors, with their mismatch rows, at
        every corner and sample; the crossed macro runs
+   * - DR-33
+     - At code 7, against typical, slow_cold read +0.0011 in map gain,
+       fast_hot -0.0055 and ff, 1.08 V, 125 C -0.0090. A code aimed at
+       1.9825 with half a step and the estimate's error could leave the
+       window at that crossing, and the trim run gave G at one code only,
+       so it could not measure the step.
+     - medium
+     - The trim procedure aims at the centre of the measured spread (1.98625
+       at typical) and takes the step from the one-step slopes at the
+       committed code and at the next code, in the same run, from two
+       extra conversions.
+     - The trim bench and the row trim_code_committed; map_gain at every
+       corner and crossing (design notes, section 1.27)
+   * - DR-34
+     - map_gain's four conversions sat at four levels, so no two could
+       agree, and settling's two judged steps have opposite signs. A
+       tolerance of a tenth of the margin is negative for a figure outside
+       its window, so a failing figure would not have been printed.
+     - medium
+     - map_gain repeats its first level and settling its first judged step
+       at the end, each prints its figure and the repeat's difference, with
+       rows of the project's own at 20 uV of held residue and 0.002 % of
+       the step.
+     - The rows map_gain_repeat (four corners) and settling_repeat
+       (slow_cold, slow_hot)
 

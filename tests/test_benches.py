@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from ataxic_dither import benches, measure, stimuli
+from ataxic_dither import trim as procedure
 from ataxic_dither.measure import MeasureError
 
 STEP = 0.5e-9
@@ -52,10 +53,12 @@ def conversion_record(first, inputs, residues):
 
 # ---------------------------------------------------------------- one-step gain
 
-def map_gain_record(gain, offset=0.0):
-    levels = benches.MAP_GAIN_LEVELS
-    return conversion_record(benches.MAP_GAIN_FIRST_EDGE, levels,
-                             [gain * level + offset for level in levels])
+def map_gain_record(gain, offset=0.0, drift=0.0):
+    """Four levels and the first again; drift moves the repeat's residue."""
+    levels = benches.MAP_GAIN_LEVELS + benches.MAP_GAIN_REPEAT
+    residues = [gain * level + offset for level in levels]
+    residues[-1] += drift
+    return conversion_record(benches.MAP_GAIN_FIRST_EDGE, levels, residues)
 
 
 def test_map_gain_reads_the_slope():
@@ -73,9 +76,48 @@ def test_map_gain_is_not_read_one_cycle_off():
     assert gain != pytest.approx(1.9825, abs=0.05)
 
 
+def test_map_gain_repeat_shows_the_drift_of_the_start():
+    assert benches.map_gain(map_gain_record(1.98))["repeat_uv"] == pytest.approx(0.0, abs=1e-6)
+    drifted = benches.map_gain(map_gain_record(1.98, drift=-35e-6))
+    assert drifted["repeat_uv"] == pytest.approx(-35.0, abs=1e-6)
+    assert drifted["gain"] == pytest.approx(1.98, abs=1e-9)
+    assert benches.map_gain(map_gain_record(1.98, drift=12e-6))["repeat_uv"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_map_gain_pins_move_on_during_the_repeats_residue():
+    text = stimuli.OUTPUTS["benches/include/map_gain_stimuli.sp"]()
+    stop = float(re.search(r"^\.csparam stop_time = ([\d.]+)n$", text, re.M).group(1)) * 1e-9
+    count = len(benches.MAP_GAIN_LEVELS) + len(benches.MAP_GAIN_REPEAT)
+    last_residue = stimuli.rise(benches.MAP_GAIN_FIRST_EDGE + 2 * count)
+    assert last_residue < stop < last_residue + 10e-9
+    # the pins step as they did while the first residue was held
+    steps = [(t * 1e-9, value) for t, value in pwl_points(text, "vinp")]
+    first_change = stimuli.change(benches.MAP_GAIN_FIRST_EDGE + 1)
+    last_change = stimuli.change(benches.MAP_GAIN_FIRST_EDGE + 2 * count - 1)
+    after_first = [value for t, value in steps if abs(t - first_change - stimuli.EDGE) < 1e-12]
+    after_last = [value for t, value in steps if abs(t - last_change - stimuli.EDGE) < 1e-12]
+    assert after_first == after_last == ["0.6-0.015000"]
+
+
+def test_map_gain_repeats_its_first_level_after_zero():
+    # the start holds the S/H sampling zero, so a zero level comes first
+    assert benches.MAP_GAIN_REPEAT == (0.0, benches.MAP_GAIN_LEVELS[0])
+    _, level = stimuli.conversion_schedule(benches.MAP_GAIN_FIRST_EDGE,
+                                           benches.MAP_GAIN_LEVELS + benches.MAP_GAIN_REPEAT)
+    assert level[0] == (0.0, 0.0)
+    assert [value for _, value in level[1:]] == [-0.09, -0.03, 0.03, 0.09, 0.0, -0.09]
+
+
+def test_map_gain_needs_the_held_record():
+    record = map_gain_record(1.9825)
+    del record["held"]
+    with pytest.raises(MeasureError):
+        benches.map_gain(record)
+
+
 def test_map_gain_needs_the_whole_record():
     record = map_gain_record(1.9825)
-    last_edge = stimuli.rise(benches.MAP_GAIN_FIRST_EDGE + 2 * len(benches.MAP_GAIN_LEVELS))
+    last_edge = stimuli.rise(benches.MAP_GAIN_FIRST_EDGE + 2 * len(benches.MAP_GAIN_LEVELS) + 4)
     cut = record["time"] < last_edge - 1e-9
     with pytest.raises(MeasureError):
         benches.map_gain({name: values[cut] for name, values in record.items()})
@@ -174,13 +216,13 @@ def test_macro_needs_the_sel_record():
 
 # ---------------------------------------------------------------- settling
 
-def settling_record(early_error, swing=0.25, late_error=None):
+def settling_record(early_error, swing=0.25, late_error=None, repeat_error=None):
     first = benches.SETTLING_FIRST_EDGE
     stretched = (first + 3, first + 7)
-    signs = (-1, 1, -1, 1, 1, -1, 1, -1)
+    signs = (-1, 1, -1, 1, 1, -1, 1, -1, -1, 1, -1, 1)
     starts = []
     time_point = 51e-9
-    for n in range(first + 8):
+    for n in range(first + len(signs)):
         starts.append(time_point)
         time_point += (benches.SETTLING_STRETCH if n in stretched else 50e-9) + 50e-9
     time = np.arange(0, time_point + 50e-9, 0.1e-9)
@@ -192,7 +234,8 @@ def settling_record(early_error, swing=0.25, late_error=None):
         phase[window] = VDD
         if n >= first:
             error = {first + 1: early_error,
-                     first + 5: early_error if late_error is None else late_error}.get(n, 0.0)
+                     first + 5: early_error if late_error is None else late_error,
+                     first + 11: early_error if repeat_error is None else repeat_error}.get(n, 0.0)
             shape = 1 - np.exp(-(time[window] - start) / 1e-9)
             residue[window] = signs[n - first] * (swing * shape + error)
     return {"time": time, "residue": residue, "phi1": phase}
@@ -208,6 +251,49 @@ def test_settling_error_against_the_stretched_phase():
 def test_settling_takes_the_worse_step_in_either_order():
     assert benches.settling(settling_record(0.5e-3, late_error=0.1e-3))["error_pct"] == pytest.approx(0.1, rel=1e-3)
     assert benches.settling(settling_record(0.1e-3, late_error=-0.5e-3))["error_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_settling_repeat_shows_the_drift_of_the_start():
+    steady = benches.settling(settling_record(0.1e-3))
+    assert steady["repeat_pct"] == pytest.approx(0.0, abs=1e-9)
+    drifted = benches.settling(settling_record(0.1e-3, repeat_error=0.125e-3))
+    assert drifted["repeat_pct"] == pytest.approx(0.005, rel=1e-3)
+    assert drifted["error_pct"] == pytest.approx(0.02, rel=1e-3)
+    assert benches.settling(settling_record(0.1e-3, repeat_error=0.09e-3))["repeat_pct"] == \
+        pytest.approx(-0.002, rel=1e-3)
+
+
+def test_settling_signs_match_the_record():
+    signs = benches.SETTLING_SIGNS
+    assert signs == (-1, 1, -1, 1, 1, -1, 1, -1, -1, 1, -1, 1, -1)
+    repeat = benches.SETTLING_REPEAT
+    assert signs[repeat] == signs[1] and signs[repeat - 1] == signs[0]
+    # the input steps during the repeat as it does during the first step
+    assert signs[repeat + 1] == signs[2]
+    assert signs[repeat - 2] == -signs[repeat - 1]
+    assert repeat - max(benches.SETTLING_STRETCHED) >= 4
+
+
+def test_settling_input_steps_during_the_repeat_and_the_run_stops_after_it():
+    text = stimuli.settling_stimuli()
+    stop = float(re.search(r"^\.csparam stop_time = ([\d.]+)n$", text, re.M).group(1))
+    clock = pwl_points(text, "vclk")
+    rises = [t for (t, v), (_, before) in zip(clock[1:], clock) if v == "vdd_digital" and before == "0"]
+    repeat = rises[benches.SETTLING_FIRST_EDGE + benches.SETTLING_REPEAT]
+    inputs = [t for t, _ in pwl_points(text, "vshp")]
+    assert any(repeat + 5 < t < repeat + 20 for t in inputs)
+    first = rises[benches.SETTLING_FIRST_EDGE + 1]
+    assert any(first + 5 < t < first + 20 for t in inputs)
+    assert repeat + 40 < stop < repeat + 100
+
+
+def test_settling_needs_the_repeated_step():
+    record = settling_record(0.0)
+    phase = record["phi1"]
+    starts = measure.rising_edges(record["time"], phase, 0.5 * VDD)
+    cut = record["time"] < starts[-1] - 1e-9
+    with pytest.raises(MeasureError):
+        benches.settling({name: values[cut] for name, values in record.items()})
 
 
 def test_settling_fails_without_a_full_swing():
@@ -347,19 +433,24 @@ def ideal_conversion(level, gain, reference=0.5):
     return decided, held
 
 
-def trim_record(gain, level_shift=0.0):
+def trim_record(gain, level_shift=0.0, second_gain=None, second_levels=None):
+    """Sixteen conversions at gain, then the second code's at second_gain."""
     first = benches.TRIM_FIRST_SAMPLE_EDGE
-    cycles = first + benches.CONVERSION * len(benches.TRIM_LEVELS) + 2
+    if second_levels is None:
+        second_levels = benches.TRIM_SECOND_LEVELS
+    levels = benches.TRIM_LEVELS + tuple(second_levels)
+    gains = [gain] * len(benches.TRIM_LEVELS) + [second_gain or gain - 0.006] * len(second_levels)
+    cycles = first + benches.CONVERSION * len(levels) + 2
     record = clock_record(cycles)
     edges = rise_times(cycles)
     time = record["time"]
     held = np.zeros_like(time)
     level = np.zeros_like(time)
     up, down, strobe = (np.zeros_like(time) for _ in range(3))
-    for k, value in enumerate(benches.TRIM_LEVELS):
+    for k, (value, conversion_gain) in enumerate(zip(levels, gains)):
         sample = first + benches.CONVERSION * k
         level[time >= edges[sample] - 30e-9] = value + level_shift
-        decided, values = ideal_conversion(value, gain)
+        decided, values = ideal_conversion(value, conversion_gain)
         for n, (d, x) in enumerate(zip(decided, values)):
             edge = edges[sample + 1 + n]
             held[time >= edge - 20e-9] = x
@@ -373,20 +464,78 @@ def trim_record(gain, level_shift=0.0):
 
 
 def test_trim_estimate_agrees_with_the_one_step_gain():
-    figures = benches.trim(trim_record(1.9825), current_code=8)
-    assert figures["one_step_gain"] == pytest.approx(1.9825, abs=1e-6)
+    figures = benches.trim(trim_record(1.98625), current_code=8)
+    assert figures["one_step_gain"] == pytest.approx(1.98625, abs=1e-6)
     assert figures["gain_error_pct"] < 0.05
     assert figures["code"] == 8
+    assert figures["code_change"] == 0
 
 
-@pytest.mark.parametrize("gain, code", [(1.9922, 10), (1.9728, 6)])
+def test_trim_step_comes_from_the_second_code():
+    figures = benches.trim(trim_record(1.9808, second_gain=1.9740), current_code=7)
+    assert figures["gain_step"] == pytest.approx(-0.0068, abs=1e-7)
+    assert figures["code"] == 6
+    assert figures["predicted_gain"] == pytest.approx(figures["estimated_gain"] + 0.0068, abs=1e-9)
+
+
+def test_trim_step_in_either_order_of_the_codes():
+    # at the top code the second code lies below, so its gain is higher
+    below = benches.trim(trim_record(1.9700, second_gain=1.9760), current_code=15)
+    above = benches.trim(trim_record(1.9760, second_gain=1.9700), current_code=14)
+    assert below["gain_step"] == pytest.approx(-0.006, abs=1e-7)
+    assert above["gain_step"] == pytest.approx(-0.006, abs=1e-7)
+    assert below["code"] == 12 and below["code_change"] == -3
+
+
+@pytest.mark.parametrize("gain, code", [(1.99825, 10), (1.97425, 6)])
 def test_trim_code_moves_against_the_gain(gain, code):
-    assert benches.trim(trim_record(gain), current_code=8)["code"] == code
+    assert benches.trim(trim_record(gain, second_gain=gain - 0.006), current_code=8)["code"] == code
+
+
+def test_trim_needs_the_second_code():
+    with pytest.raises(MeasureError):
+        benches.trim(trim_record(1.9825, second_levels=()), current_code=8)
+    with pytest.raises((MeasureError, procedure.TrimError)):
+        benches.trim(trim_record(1.9825, second_levels=(benches.TRIM_SECOND_LEVELS[0],)), current_code=8)
+
+
+def test_trim_needs_the_last_held_residue():
+    record = trim_record(1.9825)
+    count = len(benches.TRIM_LEVELS) + len(benches.TRIM_SECOND_LEVELS)
+    last_sample = benches.TRIM_FIRST_SAMPLE_EDGE + benches.CONVERSION * (count - 1)
+    cut = record["time"] < stimuli.rise(last_sample + 2) - 10e-9
+    with pytest.raises(MeasureError, match="no held residue"):
+        benches.trim({name: values[cut] for name, values in record.items()}, current_code=8)
+
+
+def test_trim_refuses_a_gain_that_rises_with_the_code():
+    with pytest.raises(procedure.TrimError):
+        benches.trim(trim_record(1.9825, second_gain=1.9885), current_code=8)
 
 
 def test_trim_refuses_misplaced_levels():
     with pytest.raises(MeasureError):
         benches.trim(trim_record(1.9825, level_shift=0.01), current_code=8)
+
+
+def test_trim_pins_change_between_the_two_codes_conversions():
+    text = stimuli.trim_stimuli()
+    switch = float(re.search(r"^\.param trim_switch = ([\d.]+)n$", text, re.M).group(1)) * 1e-9
+    # the last first-code decision is registered at the second code's first
+    # sample edge; its residue is made in the phi1 before that edge
+    second = benches.TRIM_FIRST_SAMPLE_EDGE + benches.CONVERSION * len(benches.TRIM_LEVELS)
+    assert stimuli.rise(second - 1) + 55e-9 + stimuli.RELEASE < switch
+    assert switch < stimuli.rise(second) - 5e-9 + stimuli.RELEASE
+
+
+def test_trim_deck_switches_to_the_procedures_second_code():
+    text = pathlib.Path("benches/include/trim_switch_pins.sp").read_text()
+    rule = re.search(r"^\.param trim_second = \{(.*)\}$", text, re.M).group(1)
+    top = procedure.TRIM_CODES - 1
+    assert rule == f"trim_code < {top} ? trim_code + 1 : trim_code - 1"
+    assert [procedure.second_code(code) for code in (0, 7, top)] == [1, 8, top - 1]
+    assert re.search(r"^\.include include/trim_switch_pins\.sp$",
+                     pathlib.Path("benches/trim.sp").read_text(), re.M)
 
 
 def test_committed_trim_code_is_read(tmp_path):

@@ -139,22 +139,28 @@ def test_too_few_levels_raise():
 # ---------------------------------------------------------------- trim code
 
 
-@pytest.mark.parametrize("gain, current, expected", [
-    (1.9900, 8, 10),    # nearer candidate above the rounding point
-    (1.9750, 8, 6),     # nearer candidate below it
-    (1.9841, 5, 5),     # 0.4 of a step: stay
-    (1.9849, 5, 6),     # 0.6 of a step: move
-    (1.9500, 2, 0),     # clipped at the lowest code
-    (2.0300, 8, 15),    # clipped at the highest code
+@pytest.mark.parametrize("above, current, expected", [
+    (+0.0075, 8, 10),   # nearer candidate above the rounding point
+    (-0.0075, 8, 6),    # nearer candidate below it
+    (+0.0016, 5, 5),    # 0.4 of a step: stay
+    (+0.0024, 5, 6),    # 0.6 of a step: move
+    (-0.0325, 2, 0),    # clipped at the lowest code
+    (+0.0475, 8, 15),   # clipped at the highest code
 ])
-def test_nearest_code(gain, current, expected):
-    assert trim.choose_code(gain, current, -0.004) == expected
+def test_nearest_code(above, current, expected):
+    assert trim.choose_code(trim.TARGET_GAIN + above, current, -0.004) == expected
+
+
+def test_target_is_not_the_window_centre():
+    assert trim.choose_code(1.9825, 8, -0.004) == 7
+    assert trim.choose_code(1.9825, 8, -0.004, target=1.9825) == 8
 
 
 def test_tie_takes_the_lower_gain():
-    code = trim.choose_code(1.9845, 5, -0.004)
+    gain = trim.TARGET_GAIN + 0.002
+    code = trim.choose_code(gain, 5, -0.004)
     assert code == 6
-    assert trim.predicted_gain(1.9845, code, 5, -0.004) < trim.TARGET_GAIN
+    assert trim.predicted_gain(gain, code, 5, -0.004) < trim.TARGET_GAIN
 
 
 @pytest.mark.parametrize("step", [0.004, 0.0])
@@ -169,8 +175,60 @@ def test_current_code_out_of_range_raises():
 
 
 def test_fit_then_code():
-    fit = trim.fit_gain(conversions_for(1.990, 0.505))
+    fit = trim.fit_gain(conversions_for(trim.TARGET_GAIN + 0.0075, 0.505))
     assert trim.choose_code(fit.gain, 8, -0.004) == 10
+
+
+# ---------------------------------------------------------------- gain step
+
+
+def one_step_points(code, gain, levels=(-0.0775, 0.0775), offset=0.0011):
+    return [trim.OneStep(code, level, gain * level + offset) for level in levels]
+
+
+def test_gain_step_from_two_codes():
+    points = one_step_points(7, 1.9808) + one_step_points(8, 1.9740)
+    assert trim.gain_step(points) == pytest.approx(-0.0068, abs=1e-9)
+
+
+def test_gain_step_in_either_order_of_the_codes():
+    forward = one_step_points(6, 1.9868) + one_step_points(7, 1.9808)
+    backward = one_step_points(7, 1.9808) + one_step_points(6, 1.9868)
+    assert trim.gain_step(forward) == pytest.approx(-0.0060, abs=1e-9)
+    assert trim.gain_step(backward) == pytest.approx(-0.0060, abs=1e-9)
+
+
+def test_gain_step_over_two_codes_apart_is_per_code():
+    points = one_step_points(5, 1.9928) + one_step_points(7, 1.9808)
+    assert trim.gain_step(points) == pytest.approx(-0.0060, abs=1e-9)
+
+
+def test_gain_step_needs_both_codes():
+    with pytest.raises(TrimError, match="two are needed"):
+        trim.gain_step(one_step_points(7, 1.9808))
+    with pytest.raises(TrimError, match="two are needed"):
+        trim.gain_step(one_step_points(6, 1.99) + one_step_points(7, 1.98) + one_step_points(8, 1.97))
+    with pytest.raises(TrimError, match="levels"):
+        trim.gain_step(one_step_points(7, 1.9808) + one_step_points(8, 1.974, levels=(0.05,)))
+
+
+def test_gain_step_that_rises_raises():
+    with pytest.raises(TrimError, match="not negative"):
+        trim.gain_step(one_step_points(7, 1.9808) + one_step_points(8, 1.9868))
+
+
+def test_second_code_stays_in_range():
+    assert trim.second_code(7) == 8
+    assert trim.second_code(0) == 1
+    assert trim.second_code(15) == 14
+    with pytest.raises(TrimError):
+        trim.second_code(16)
+
+
+@pytest.mark.parametrize("line", ["7 0.05", "7 0.05 0.1 0.2", "seven 0.05 0.1", "7.5 0.05 0.1", "7 0.05 x"])
+def test_garbled_one_step_lines_raise(line):
+    with pytest.raises(TrimError, match=":1:"):
+        trim.parse_one_step([line], "points.txt")
 
 
 # ---------------------------------------------------------------- command line
@@ -181,7 +239,29 @@ def test_command_line(tmp_path, capsys):
     assert trim.main([str(path), "--step", "-0.004", "--code", "8"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["gain"]) == pytest.approx(1.975, rel=2e-4)
-    assert int(figures["code"]) == 6
+    assert int(figures["code"]) == 5
+    assert float(figures["predicted_gain"]) == pytest.approx(float(figures["gain"]) + 0.012, abs=1e-6)
+
+
+def test_command_line_takes_the_step_from_one_step_points(tmp_path, capsys):
+    gain = trim.TARGET_GAIN - 0.0075
+    path = write_file(tmp_path / "conversions.txt", conversions_for(gain, 0.505))
+    points = tmp_path / "one_step.txt"
+    points.write_text("# code input residue\n"
+                      + "".join(f"{p.code} {p.sampled} {p.residue}\n"
+                                for p in one_step_points(9, 1.9808) + one_step_points(8, 1.9858)))
+    assert trim.main([str(path), "--one-step", str(points), "--code", "8"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["step"]) == pytest.approx(-0.005, abs=1e-9)
+    assert int(figures["code"]) == 7
+
+
+def test_command_line_fails_on_one_code(tmp_path, capsys):
+    path = write_file(tmp_path / "conversions.txt", conversions_for(1.98, 0.505))
+    points = tmp_path / "one_step.txt"
+    points.write_text("".join(f"{p.code} {p.sampled} {p.residue}\n" for p in one_step_points(8, 1.98)))
+    assert trim.main([str(path), "--one-step", str(points), "--code", "8"]) == 1
+    assert "code" not in capsys.readouterr().out
 
 
 def test_command_line_fails_on_missing_file(tmp_path, capsys):
@@ -190,7 +270,7 @@ def test_command_line_fails_on_missing_file(tmp_path, capsys):
 
 
 def test_module_runs(tmp_path):
-    path = write_file(tmp_path / "conversions.txt", conversions_for(1.990, 0.495))
+    path = write_file(tmp_path / "conversions.txt", conversions_for(trim.TARGET_GAIN + 0.0075, 0.495))
     result = subprocess.run(
         [sys.executable, "-m", "ataxic_dither.trim", str(path), "--step", "-0.004", "--code", "8"],
         cwd=ROOT, capture_output=True, text=True, check=True,

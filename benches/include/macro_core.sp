@@ -5,7 +5,8 @@
 
 * Included by the macro-level testbenches after their supply, clock, reset,
 * mode and input sources. The deck defines the nodes avdd, dvdd, clk, sel,
-* inp and inn and the parameter trim_code.
+* inp and inn, and includes the trim pins (trim_pins.sp, or
+* trim_switch_pins.sp in the trim bench).
 
 .include ../../circuits/sample_hold.sp
 .include ../../circuits/residue_stage.sp
@@ -26,9 +27,6 @@ cvcm   vcm   0 20p
 * ---------------------------------------------------------------- bias current
 iiref 0 iref 10u
 riref iref 0 10meg
-
-* ---------------------------------------------------------------- trim pins
-.include trim_pins.sp
 
 * ---------------------------------------------------------------- macro
 xdut avdd dvdd 0 clk inp inn vrefp vrefn vcm iref trim0 trim1 trim2 trim3

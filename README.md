@@ -222,9 +222,20 @@ The following make targets serve the layout and the runs outside CI.
 |---|---|
 | `make layout` | draws the residue stage into build/layout/residue_stage.gds, extracts it and merges its fingers (part of `make build`) |
 | `make layout-picture` | remakes doc/residue_stage_layout.png |
+| `make -j 8 start-tables` | reads the short benches' start levels again from 40-cycle runs of the committed circuits at the four corners and the seven crossings, and rewrites ataxic_dither/start_levels.toml and the .ic includes in benches/include |
 | `make -j 8 crossed` | the block benches, map gain and the whole macro at the seven crossed corners, map gain and settling from each crossing's own start table, figures in build/signoff/crossed/figures.txt |
 | `make offsets` | the 20-sample mismatch runs of the comparators, the S/H and the residue stage |
 | `make review-runs` | switch on-resistance at slow_cold and recovery from a driven conversion |
+
+After any change of a circuit, the drawn stage or the trim code, run
+`make -j 8 start-tables` and commit the table and the includes with the
+change. map_gain and settling judge their first conversion from those
+levels, and their repeat rows (map_gain_repeat, settling_repeat) fail when
+the start has not settled. After a change that moves the map gain, run the
+trim bench at typical (`signoff sim signoff/ataxic_dither.toml trim
+--corner typical`) and commit the code that it prints in
+`benches/trim_code.sp`; the row trim_code_committed fails until the two
+agree.
 
 ## 5. Contents
 
@@ -236,7 +247,7 @@ The following table lists where each part lives.
 | layout/ | the residue stage's Magic drawing script, the EXTBlock and finger-merging steps, the plot script |
 | rtl/ | the logic in SystemVerilog, and its make rules |
 | benches/ | ngspice testbenches, one per row group, and their stimuli |
-| ataxic_dither/ | the trim procedure, the waveform, offset and closed-loop measurements and the stimulus generator |
+| ataxic_dither/ | the trim procedure, the waveform, offset and closed-loop measurements, the start-level reader with its generated table, and the stimulus generator |
 | tests/ | tests of the measurements and the trim procedure, logic testbenches |
 | signoff/ | sign-off configurations of the macro and the residue stage, locked limits, pending list |
 | doc/ | design review record, design notes, layout plot |
