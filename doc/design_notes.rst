@@ -581,7 +581,8 @@ meets the 60 deg row with 1.9 deg to spare at fast_hot, but it misses the
 OTA's 70 deg budget in the residue stage at every corner. This is not
 mended. In the sign-off run of revision cf6bf15 (fingers times m, trim
 code 7) the row read 65.5, 65.3, 64.1 and 60.2 deg, so it is met with only
-0.2 deg to spare at fast_hot.
+0.2 deg to spare at fast_hot. At code 6
+the sign-off run of revision ad0a9e7 read 66.0, 66.2, 64.7 and 61.1 deg.
 
 1.25 Start of the short benches in phi1
 ---------------------------------------
@@ -823,8 +824,10 @@ more conversions run at -0.0775 and +0.0775 V, the second only until its
 first residue is held. The step is the change of the one-step slope over
 those two levels from the committed code's conversions at the same levels
 to the next code's. That adds 13 cycles to the trim run, whose Newton
-iterations at typical rose from 286,713 to 303,079, so the trim run is now
-about 4 % longer than the slowest whole-macro run of the sign-off.
+iterations at typical rose from 286,713 to 303,079 at code 7, and it took
+302,777 at code 6 in the sign-off run of revision ad0a9e7, 3 % more than
+the slowest whole-macro run (292,945). It starts in the second round of
+the long runs, so it ends the sign-off's simulations (README, section 3).
 
 At code 7 the trim run (``signoff sim`` trim, typical, extracted)
 estimated G = 1.9807 against a one-step gain of 1.9806 (0.0021 %),

@@ -37,8 +37,7 @@ deck and signoff's LVS. Its C-only extraction, with the parallel fingers
 of each device merged as one finger times m (design notes, section 1.20),
 replaces its schematic in every deck. The other blocks are schematics with
 estimated wire loads. The figures below were made by one sign-off run,
-`.ci/run` in a fresh clone of revision 340a8ce (a second run, of c2227df,
-gave the same figures), which runs `signoff run` on
+`.ci/run` in a fresh clone of revision ad0a9e7, which runs `signoff run` on
 `signoff/ataxic_dither.toml` at the four corners and the five fixed-seed
 mismatch samples, and on `signoff/residue_stage.toml`. signoff labels
 every macro row "on the schematic", but every deck that instantiates the
@@ -48,16 +47,20 @@ cells, so their figures are schematic; the residue stage's phase margin on
 its extraction comes from its closed-loop response (stage_loop). The model
 and the logic flow are not built yet, so their rows are open in
 `signoff/pending`. That run ended SIGNOFF OPEN for the macro, with only
-those five rows failing, and SIGNOFF PASS for the residue stage.
+those five rows failing, and SIGNOFF PASS for the residue stage. The rows
+marked as the project's own are not in the specification; they guard the
+benches and the trim code (design notes, sections 1.26 to 1.28).
 
 | row | limit | typical | slow_cold | slow_hot | fast_hot | bench | view |
 |---|---|---|---|---|---|---|---|
-| map gain (trim code 7) | 1.970 to 1.995 | 1.9808 | 1.9819 | 1.9797 | 1.9753 | map_gain | extracted stage |
-| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0088 % | 0.0266 % | not a row | settling | extracted stage |
-| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.349 mV | 0.341 mV | 0.370 mV | 0.382 mV | supply_rejection | extracted stage |
-| the same, five mismatch samples at typical | <= 2 mV rms | 0.381 to 0.569 mV | | | | supply_rejection | extracted stage |
+| map gain (trim code 6) | 1.970 to 1.995 | 1.9868 | 1.9878 | 1.9855 | 1.9815 | map_gain | extracted stage |
+| map gain, first level repeated last, change of held residue (project row) | +-20 uV | -3.9 uV | +1.5 uV | -1.8 uV | -4.4 uV | map_gain | extracted stage |
+| residue settling error at 40 ns | <= 0.05 % | not a row | 0.0091 % | 0.0237 % | not a row | settling | extracted stage |
+| settling, first step repeated last, change (project row) | +-0.002 % | not a row | 0.00012 % | 0.00013 % | not a row | settling | extracted stage |
+| held residue change, 37 MHz square on avdd | <= 2 mV rms | 0.377 mV | 0.357 mV | 0.377 mV | 0.412 mV | supply_rejection | extracted stage |
+| the same, five mismatch samples at typical | <= 2 mV rms | 0.383 to 0.582 mV | | | | supply_rejection | extracted stage |
 | residue stage phase margin | >= 60 deg | 75.3 | 78.2 | 74.0 | 69.5 | stability | schematic |
-| residue stage phase margin, closed-loop response | >= 60 deg | 65.5 | 65.3 | 64.1 | 60.2 | stage_loop | extracted stage |
+| residue stage phase margin, closed-loop response | >= 60 deg | 66.0 | 66.2 | 64.7 | 61.1 | stage_loop | extracted stage |
 | S/H phase margin | >= 60 deg | 75.1 | 78.2 | 73.2 | 69.3 | stability | schematic |
 | worst common-mode loop margin | >= 45 deg | 85.0 | 87.6 | 84.4 | 82.3 | stability | schematic |
 | OTA common mode 2 us after a supply ramp | <= 20 mV | 3.5 mV | 3.7 mV | 4.5 mV | 10.0 mV | startup | schematic |
@@ -76,13 +79,14 @@ it from every other row.
 | row | limit | typical | slow_cold | slow_hot | fast_hot | mismatch | bench |
 |---|---|---|---|---|---|---|---|
 | good words in 200 iterations | >= 24 | 24 | 24 | 24 | 24 | 24 in each | macro |
-| largest held residue | <= 0.49 V | 0.244 V | 0.245 V | 0.244 V | 0.245 V | 0.248 to 0.279 V | macro |
-| largest held residue after iteration 20 | <= 0.30 V | 0.243 V | 0.245 V | 0.244 V | 0.245 V | 0.248 to 0.279 V | macro |
-| share of the rarest decision | >= 15 % | 26.5 % | 23 % | 26 % | 24 % | 18 to 24 % | macro |
+| largest held residue | <= 0.49 V | 0.246 V | 0.243 V | 0.246 V | 0.243 V | 0.249 to 0.283 V | macro |
+| largest held residue after iteration 20 | <= 0.30 V | 0.246 V | 0.243 V | 0.246 V | 0.243 V | 0.249 to 0.283 V | macro |
+| share of the rarest decision | >= 15 % | 25.5 % | 25 % | 25.5 % | 24 % | 20 to 22.5 % | macro |
 | reseeds in the 200 judged iterations (project row) | 0 | 0 | 0 | 0 | 0 | 0 in each | macro |
 | decisions against their own held residue, outside 20 mV of a threshold (project row) | 0 errors | 0 | 0 | 0 | 0 | 0 in each | macro |
 | power, all supplies, references and bias | <= 3.3 mW at typical | 1.46 mW | 1.15 mW | 1.25 mW | 1.81 mW | 1.41 to 1.64 mW | macro |
-| trim gain estimate against one-step gain (code 7) | <= 0.1 % | 0.0021 % | | | | | trim |
+| trim gain estimate against one-step gain (code 6) | <= 0.1 % | 0.026 % | | | | | trim |
+| code chosen by the trim bench less the committed code (project row) | 0 | 0 | | | | | trim |
 
 The residue stage alone (`signoff/residue_stage.toml`, extracted) gave the
 following figures.
@@ -92,27 +96,32 @@ following figures.
 | DRC, kit's KLayout deck | 0 errors | 0 errors |
 | LVS against circuits/residue_stage.sp | match | match |
 | area | | 63,202 um2 (137.5 x 454.7 um) |
-| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0088 % |
-| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0266 % |
-| stage phase margin from its closed-loop response, worst corner (fast_hot) | >= 60 deg | 60.2 deg |
+| stage settling error at 40 ns, slow_cold | <= 0.05 % | 0.0091 % |
+| stage settling error at 40 ns, slow_hot | <= 0.05 % | 0.0237 % |
+| stage phase margin from its closed-loop response, worst corner (fast_hot) | >= 60 deg | 61.1 deg |
 | planted layout fault (a trim unit on the wrong bit) | caught | caught by LVS |
 
-The trim bench, run on the extracted stage at code 6 before this revision,
-estimated G = 1.9864 against a one-step gain of 1.9868 (0.019 %) and chose
-code 7, which is committed. At code 7 the sign-off run estimated 1.9807
-against 1.9806 and kept code 7. The drawn trim step is about 0.006 per
-code, against 0.005 in the plan, and is listed in `signoff/pending`.
-Recovery from a driven conversion at 0.45 V (`make review-runs`, typical,
-`signoff sim` of revision 340a8ce's decks) held at most 0.450 V while
-driven and 0.241 V from 30 iterations after the return to autonomous
-mode.
+The trim procedure aims at 1.98625 at typical, the gain that puts the
+centre of the map gain's spread over the corners and crossings on the
+window's centre, and takes the gain step from the one-step slopes at the
+committed code and the next one in the same trim run (design notes,
+section 1.27). At code 7 the trim bench (`signoff sim`, typical) measured
+a step of -0.0076 and chose code 6, which is committed. At code 6 the
+sign-off run estimated 1.9861 against a one-step gain of 1.9866, measured
+a step of -0.0060 and kept code 6. The drawn trim step is thus 0.0060 to
+0.0076 per code, against 0.005 in the plan, and is listed in
+`signoff/pending`. Recovery from a driven conversion at 0.45 V (`make
+review-runs`, typical, `signoff sim` of revision 340a8ce's decks, code 7)
+held at most 0.450 V while driven and 0.241 V from 30 iterations after the
+return to autonomous mode.
 
 The whole macro and map_gain also ran at the seven crossings of `make
-crossed` (design notes, sections 1.26 and 3). The macro ran through at
-every crossing with 24 good words, no reseed and no decision error,
-peaks of 0.243 to 0.247 V and rarest decisions of 21.5 to 27 %. The map
-gain read 1.9718 (ff, 1.08 V, 125 C) to 1.9823 (ss, 1.32 V, -40 C), inside
-1.970 to 1.995 at every crossing.
+crossed` (design notes, sections 1.26, 1.27 and 3). The macro, at code 7
+in revision 340a8ce, ran through at every crossing with 24 good words, no
+reseed and no decision error, peaks of 0.243 to 0.247 V and rarest
+decisions of 21.5 to 27 %. At code 6 the map gain read 1.9780 (ff, 1.08 V,
+125 C) to 1.9882 (ss, 1.32 V, -40 C), inside 1.970 to 1.995 at every
+crossing, and its repeat figure -6.0 to +0.3 uV.
 
 The block benches were also run outside CI at crossed conditions and in
 20-sample mismatch runs (`make crossed`, `make offsets`, schematic).
@@ -131,7 +140,7 @@ listed in `signoff/pending` and explained in the design notes, sections
 | residue stage | residue-referred offset, the same | 10 mV | 24.0 mV |
 | OTA | A0 | >= 72 dB | 62.6 dB at ff, 1.08 V, 125 C; 65.6 dB at fast_hot |
 | OTA | margin above Vdsat at -40 C | >= 50 mV | 19 mV at ss, 1.08 V with bcs passives |
-| residue stage, extracted | phase margin in the residue loop | >= 70 deg | 60.2 to 65.5 deg |
+| residue stage, extracted | phase margin in the residue loop | >= 70 deg | 61.1 to 66.2 deg |
 
 A redesigned OTA core, with 40/2 um stage-1 loads and a Vdsat-tracking
 cascode bias, meets the headroom budget at every crossing and the
@@ -158,46 +167,50 @@ deck.
 
 The following table compares the slowest whole-macro run of the sign-off
 before and after these settings (the sign-off runs of revisions 86288fe
-and 340a8ce, 244 cycles each, extracted stage).
+and ad0a9e7, 244 cycles each, extracted stage).
 
 | decks | slowest macro run | Newton iterations a cycle |
 |---|---|---|
 | trap, xtrtol 7, 2 ns (revision 86288fe) | 466,780 | 1,913 |
-| damped trap, xtrtol 50, 5 ns, step marks (this revision) | 292,610 (typical) | 1,199 |
+| damped trap, xtrtol 50, 5 ns, step marks (this revision) | 292,945 (typical) | 1,201 |
 
 The bar of 1,100 iterations a cycle is not met and is listed in
-`signoff/pending`; the seven crossings took 1,135 to 1,253 a cycle. The
-following table gives each long bench's CPU time in the sign-off run of
-revision c2227df (`.ci/run` in a fresh clone with an empty HOME, on an
-otherwise idle machine; ngspice's own time, one thread each, eight runs
-sharing the eight cores for most of the run). Its decks and circuits are
-those of revision 340a8ce, and every run took the same Newton iterations
-and gave the same figures.
+`signoff/pending`; the seven crossings took 1,135 to 1,253 a cycle at code
+7. The following table gives each long bench's CPU time in the sign-off
+run of revision ad0a9e7 (`.ci/run` in a fresh clone with an empty HOME,
+on an otherwise idle machine; ngspice's own time, one thread each, eight
+runs sharing the eight cores for most of the run).
 
 | testbench | clock cycles | CPU time for one run |
 |---|---|---|
-| macro | 244 | 1,281 to 1,426 s (265,630 to 292,610 Newton iterations) |
-| trim | 229 | 1,327 s (286,713) |
-| supply_rejection (two runs) | 42 | 370 to 406 s (72,184 to 79,068) |
-| map_gain | 9 | 82 to 99 s (16,377 to 18,310) |
-| settling | 12 (two 500 ns phases) | 96 to 113 s (19,745 to 22,172) |
+| macro | 244 | 1,301 to 1,505 s (265,738 to 292,945 Newton iterations) |
+| trim | 242 | 1,548 s (302,777) |
+| supply_rejection (two runs) | 42 | 426 to 471 s (72,132 to 79,157) |
+| map_gain | 12 | 138 to 163 s (24,051 to 26,794) |
+| settling | 13 (two 500 ns phases) | 163 to 187 s (27,593 to 31,077) |
 
-The runs that print `rusage` took 17,970 CPU seconds (macro 12,400, trim
-1,330, supply rejection 3,480, map gain and settling 570, the residue
-stage's own settling and stage_loop runs 200), against 31,000 in the
-sign-off run of revision cf6bf15. The stability, start-up and
-coarse_adc_transfer runs print none; from their files' times they took
-about 880 s more, so the sign-off holds about 18,900 CPU seconds of
-ngspice. No [[fault]] of the macro's configuration exists yet, and the
-residue stage's layout fault took 13 s after its other checks.
+The trim run is now the longest of the sign-off: its 13 extra cycles
+measure the gain step at a second code (design notes, section 1.27). The
+map_gain and settling runs grew by their repeated conversions (section
+1.28). The runs that print `rusage` took 19,530 CPU seconds (macro
+12,670, trim 1,550, supply rejection 4,080, map gain and settling 950, the
+residue stage's own settling and stage_loop runs 280). The stability,
+start-up and coarse_adc_transfer runs print none; from their files' times
+they took about 1,060 s more, so the sign-off holds about 20,600 CPU
+seconds of ngspice, against 18,900 in the run of revision c2227df. The
+repeats and the second trim code add about 66,000 Newton iterations; the
+rest of the difference is slower iterations in this run (the
+supply-rejection runs took the same iterations in 426 to 471 s against
+370 to 406 s). No
+[[fault]] of the macro's configuration exists yet, and the residue stage's
+layout fault took 12 s after its other checks.
 
-`.ci/run` took 2,844 s (47 minutes) of wall time on 8 cores, of which
-2,672 s in the macro's rows: ten long runs on eight cores take two rounds
-of about 1,400 s. The run of revision 340a8ce took 3,540 s (59 minutes),
-with the same iterations but 1,606 to 1,839 s a macro run, on a machine
-that one other simulation shared for the first 8 minutes. A machine of
-this kind with 2 cores would need at least about 9,450 s (2.6 hours) for
-the same ngspice time, beyond CI's 2-hour limit.
+`.ci/run` took 3,144 s (52 minutes) of wall time on 8 cores, of which
+2,927 s in the macro's rows: nine macro runs and the trim run on eight
+cores take two rounds, and the trim run, which starts in the second,
+ends last. The run of revision c2227df took 2,844 s. A machine of this
+kind with 2 cores would need at least about 10,300 s (2.9 hours) for the
+same ngspice time, beyond CI's 2-hour limit.
 
 ## 4. Use
 
