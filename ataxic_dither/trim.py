@@ -111,13 +111,25 @@ def parse_decision(token: str) -> int:
     return int(token)
 
 
-def parse_lines(lines: Iterable[str], source: str = "<input>") -> list[Conversion]:
-    conversions = []
+def data_fields(lines: Iterable[str]) -> Iterable[tuple[int, list[str]]]:
+    """Line number and blank-separated fields of each line, comments and
+    blank lines left out."""
     for number, line in enumerate(lines, start=1):
         text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
+        if text:
+            yield number, text.split()
+
+
+def read_text(path: str | Path) -> str:
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror or error}") from None
+
+
+def parse_lines(lines: Iterable[str], source: str = "<input>") -> list[Conversion]:
+    conversions = []
+    for number, fields in data_fields(lines):
         if len(fields) < 2:
             raise TrimError(f"{source}:{number}: a level and its decisions are needed")
         try:
@@ -139,12 +151,7 @@ def read_conversions(paths: Sequence[str | Path]) -> list[Conversion]:
         raise TrimError("no input file")
     conversions = []
     for path in paths:
-        path = Path(path)
-        try:
-            text = path.read_text()
-        except OSError as error:
-            raise TrimError(f"{path}: {error.strerror or error}") from None
-        conversions.extend(parse_lines(text.splitlines(), str(path)))
+        conversions.extend(parse_lines(read_text(path).splitlines(), str(path)))
     return conversions
 
 
@@ -258,11 +265,7 @@ def gain_step(points: Sequence[OneStep]) -> float:
 
 def parse_one_step(lines: Iterable[str], source: str = "<input>") -> list[OneStep]:
     points = []
-    for number, line in enumerate(lines, start=1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
+    for number, fields in data_fields(lines):
         try:
             if len(fields) != 3:
                 raise ValueError
@@ -323,10 +326,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         fit = fit_gain(read_conversions(arguments.files))
         step = arguments.step
         if arguments.one_step is not None:
-            try:
-                text = Path(arguments.one_step).read_text()
-            except OSError as error:
-                raise TrimError(f"{arguments.one_step}: {error.strerror or error}") from None
+            text = read_text(arguments.one_step)
             step = gain_step(parse_one_step(text.splitlines(), arguments.one_step))
         code = choose_code(fit.gain, arguments.code, step, arguments.target, arguments.codes)
     except TrimError as error:
